@@ -1,0 +1,46 @@
+# Torbit: netlists, logic build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export TMPDIR ?= /tmp
+
+LEAVES := sw_slice sw_rst drv cmp
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+STIMULI := build/dc_stimulus.spice build/power_stimulus.spice
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all netlists rtl stimuli cdac test tcltests known-answer signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists cdac rtl stimuli
+
+netlists: $(NETLISTS)
+
+# Runs started together need their own undo store, and xschem wants a home folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
+	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
+
+cdac: spice/cdac.spice
+
+spice/cdac.spice: spice/cdac.tcl
+	tclsh $< $@
+
+rtl: build/sar_ctrl.vvp
+
+build/sar_ctrl.vvp: rtl/sar_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+stimuli: $(STIMULI)
+
+build/%_stimulus.spice: benches/%_frames.tcl scripts/stimulus.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/stimulus.tcl $< > $@
+
+test: all
+	tclsh scripts/run_tests.tcl $(CONFIGS)
+
+clean:
+	rm -rf build

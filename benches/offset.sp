@@ -1,0 +1,230 @@
+* Torbit offset bench: MSB trip of the core in 3-, 5- and 8-bit modes, bisected on vin, one mismatch sample a run
+
+.include ../spice/core.spice
+
+.param vddd=1.8 vcm=0.9 vref=0.9
+.param mc_mm_switch=1
+
+* vin offsets from the ideal MSB trip (vref/2) in each mode's frame, moved by alterparam
+.param x3=0 x5=0 x8=0
+
+* frame starts: park, then one frame a mode, upwards so that rejoining branches are reset by tracking
+.param f3=1u f5=4u f8=7u
+.param edge=5n
+.csparam f3={f3}
+.csparam f5={f5}
+.csparam f8={f8}
+.csparam t_end={f8+3u}
+.csparam supply={vdd}
+
+* supplies
+Vdda vdda 0 {vdd}
+
+* references and input, each through its source impedance
+Vref vref_drive 0 {vref}
+Rref vref_drive vref 1k
+Vcm vcm_drive 0 {vcm}
+Rcm vcm_drive vcm 1k
+Vvin vin_drive 0 PWL(0 {vref/2+x3} {f5-0.5u} {vref/2+x3} {f5-0.5u+edge} {vref/2+x5}
++ {f8-0.5u} {vref/2+x5} {f8-0.5u+edge} {vref/2+x8})
+Rvin vin_drive vin 10k
+
+* reset: park and tracking of each frame; it opens at the sampling instant, tF + 1 us
+Vrst rst_drive 0 PWL(0 {vddd} {f3+1u} {vddd} {f3+1u+edge} 0
++ {f5} 0 {f5+edge} {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
++ {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
+
+* comparator fires once a frame, 0.5 us after the MSB trial
+Vclk cmp_clk_drive 0 PWL(0 0
++ {f3+2u} 0 {f3+2u+edge} {vddd} {f3+2.5u} {vddd} {f3+2.5u+edge} 0
++ {f5+2u} 0 {f5+2u+edge} {vddd} {f5+2.5u} {vddd} {f5+2.5u+edge} 0
++ {f8+2u} 0 {f8+2u+edge} {vddd} {f8+2.5u} {vddd} {f8+2.5u+edge} 0)
+
+* top TGs: branches 0-2 always in; 3-4 out of the 3-bit frame; 5-7 in the 8-bit frame only
+Vtop_low top_low_drive 0 {vddd}
+Vtop_mid top_mid_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0 {f5} 0 {f5+edge} {vddd})
+Vtop_high top_high_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0 {f8} 0 {f8+edge} {vddd})
+
+* sampling TGs: closed while tracking in the frames that use the branch
+Vsmp_low smp_low_drive 0 PWL(0 0
++ {f3} 0 {f3+edge} {vddd} {f3+1u} {vddd} {f3+1u+edge} 0
++ {f5} 0 {f5+edge} {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
++ {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
+Vsmp_mid smp_mid_drive 0 PWL(0 0
++ {f5} 0 {f5+edge} {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
++ {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
+Vsmp_high smp_high_drive 0 PWL(0 0
++ {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
+
+* MSB trial of each frame: its branch to vref, the rest of the frame's array to gnd
+Vup2 up2_drive 0 PWL(0 0 {f3+1.5u} 0 {f3+1.5u+edge} {vddd} {f5} {vddd} {f5+edge} 0)
+Vup4 up4_drive 0 PWL(0 0 {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0)
+Vup7 up7_drive 0 PWL(0 0 {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
+Vup_off up_off_drive 0 0
+
+* gnd switches: parked at first, then the trial's others
+Vdn_low dn_low_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
++ {f3+1.5u} 0 {f3+1.5u+edge} {vddd} {f5} {vddd} {f5+edge} 0
++ {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0
++ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
+Vdn2 dn2_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
++ {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0
++ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
+Vdn3 dn3_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
++ {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0
++ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
+Vdn4 dn4_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
++ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
+Vdn_high dn_high_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
++ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
+Vdn7 dn7_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0)
+
+* logic inputs of the core, 100 ohm each
+Rrst rst_drive rst 100
+Rclk cmp_clk_drive cmp_clk 100
+Rtop7 top_high_drive top7 100
+Rtop6 top_high_drive top6 100
+Rtop5 top_high_drive top5 100
+Rtop4 top_mid_drive top4 100
+Rtop3 top_mid_drive top3 100
+Rtop2 top_low_drive top2 100
+Rtop1 top_low_drive top1 100
+Rtop0 top_low_drive top0 100
+Rup7 up7_drive up7 100
+Rup6 up_off_drive up6 100
+Rup5 up_off_drive up5 100
+Rup4 up4_drive up4 100
+Rup3 up_off_drive up3 100
+Rup2 up2_drive up2 100
+Rup1 up_off_drive up1 100
+Rup0 up_off_drive up0 100
+Rsmp8 smp_low_drive smp8 100
+Rsmp7 smp_high_drive smp7 100
+Rsmp6 smp_high_drive smp6 100
+Rsmp5 smp_high_drive smp5 100
+Rsmp4 smp_mid_drive smp4 100
+Rsmp3 smp_mid_drive smp3 100
+Rsmp2 smp_low_drive smp2 100
+Rsmp1 smp_low_drive smp1 100
+Rsmp0 smp_low_drive smp0 100
+Rdn8 dn_low_drive dn8 100
+Rdn7 dn7_drive dn7 100
+Rdn6 dn_high_drive dn6 100
+Rdn5 dn_high_drive dn5 100
+Rdn4 dn4_drive dn4 100
+Rdn3 dn3_drive dn3 100
+Rdn2 dn2_drive dn2 100
+Rdn1 dn_low_drive dn1 100
+Rdn0 dn_low_drive dn0 100
+
+xcore vin vref vcm vdda 0 rst cmp_clk
++ top7 top6 top5 top4 top3 top2 top1 top0
++ up7 up6 up5 up4 up3 up2 up1 up0
++ smp8 smp7 smp6 smp5 smp4 smp3 smp2 smp1 smp0
++ dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ q core
+
+* the output's load: one logic input
+Cq q 0 2f
+
+.control
+set noaskquit
+* A decision counts only when the comparator wrote its SR latch in that frame: exactly one
+* latch input fell while clk was high, and q agrees with it. Otherwise the run fails.
+foreach m 3 5 8
+  let lo$m = -0.05
+  let hi$m = 0.05
+end
+let step = -2
+while step < 8
+  foreach m 3 5 8
+    if step = -2
+      let x$m = lo$m
+    end
+    if step = -1
+      let x$m = hi$m
+    end
+    if step >= 0
+      let x$m = (lo$m + hi$m) / 2
+    end
+    let x = x$m
+    alterparam x$m = $&x
+  end
+  reset
+  tran 5n $&t_end
+
+  * one mismatch-bearing quantity, which must not move within a sample
+  let mm = MISMATCH_QUANTITY
+  if step = -2
+    let mm_first = mm
+  end
+  if abs(mm - mm_first) > 1e-12
+    echo Error: mismatch was drawn again within the sample
+    quit 1
+  end
+  echo offset step $&step mismatch $&mm
+
+  foreach m 3 5 8
+    let start = f$m
+    let t_eval = start + 2u + 10n
+    let t_reset = start + 2.5u
+    let t_read = start + 2.9u
+    meas tran fell_p min v(LATCH_SET) from=$&t_eval to=$&t_reset
+    meas tran fell_n min v(LATCH_RESET) from=$&t_eval to=$&t_reset
+    meas tran q_read find v(q) at=$&t_read
+    let half = supply / 2
+    let set_low = fell_p < half
+    let reset_low = fell_n < half
+    let decision = q_read > half
+    if set_low + reset_low <> 1
+      echo Error: the comparator did not write its latch in the $m-bit frame at step $&step
+      quit 1
+    end
+    if decision <> set_low
+      echo Error: q disagrees with the latch input that fell in the $m-bit frame at step $&step
+      quit 1
+    end
+    * q = 1: vin is below the MSB trial level, so the trip lies above x
+    if step = -2
+      if decision = 0
+        echo Error: the low end of the $m-bit search decided 0
+        quit 1
+      end
+    end
+    if step = -1
+      if decision = 1
+        echo Error: the high end of the $m-bit search decided 1
+        quit 1
+      end
+    end
+    if step >= 0
+      let x = x$m
+      if decision = 1
+        let lo$m = x
+      else
+        let hi$m = x
+      end
+    end
+  end
+  let step = step + 1
+end
+
+* input-referred offset: a positive source in series with vin reads positive
+let vos3 = -500 * (lo3 + hi3)
+let vos5 = -500 * (lo5 + hi5)
+let vos8 = -500 * (lo8 + hi8)
+echo vos3_mv = $&vos3
+echo vos5_mv = $&vos5
+echo vos8_mv = $&vos8
+let worst = abs(vos3)
+if abs(vos5) > worst
+  let worst = abs(vos5)
+end
+if abs(vos8) > worst
+  let worst = abs(vos8)
+end
+echo vos_mv = $&worst
+quit 0
+.endc
+
+.end

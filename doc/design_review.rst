@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, from the specification and the plan alone,
+by working concrete cases through it. A second review of the plan added two cases on mode changes
+and on the sampling window. Each finding below has a fix in the design or the benches, and the
+test or run that covers it. Status is as of the last CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Offset at 3 bits: the 3-bit array is only 8 units, so reset feedthrough, comparator kick
+       and comparator mismatch divided by the top attenuation came out near 14 mV with 2 x 2 um
+       units, and the first bench looked only at the 8-bit MSB.
+     - breaks the offset row at 3 bits
+     - 3 x 3 um units; comparator input pair of 8 um2 at L = 1 um; kick neutralisation in the
+       comparator; dummy-compensated reset switch; offset bisected in 3-, 5- and 8-bit modes
+       and the worst printed.
+     - offset bench, 30 samples at each of tt, ss_cold and ff_hot; per-mode figures
+       vos3_mv, vos5_mv, vos8_mv
+     - STATUS_R1
+   * - R2
+     - Tracking: the sampling current runs through the source, the sampling TG, the array, the
+       top TG, the reset switch and the vcm source in series, so half a microsecond of tracking
+       left 1 to 3 LSB after a step.
+     - breaks codes after a step
+     - sampling TGs close with rst at the clk_samp rise (1 us of tracking); reset switch at most
+       3 kohm at ss_cold; larger branches get parallel unit slices.
+     - dc bench: first frame after enable, after each upward mode change and after full-scale
+       steps, at every corner
+     - STATUS_R2
+   * - R3
+     - An offset search that never brackets the trip, or a comparator that never fires, returns
+       the edge of the interval and passes; redrawn mismatch between steps measures no sample.
+     - false pass of the offset row
+     - both ends simulated first and must decide oppositely; a decision counts only when the
+       comparator wrote its SR latch in that frame; vin moved with alterparam; one
+       mismatch-bearing quantity (the input device's threshold shift) checked at every step.
+     - known-answer run (20 mV in series with vin moves the offset by 20 +- 0.5 mV in each mode)
+       and a copy with the comparator clock held low, which must fail; both in ``make test``
+     - STATUS_R3
+   * - R4
+     - The 0.9 V input has ideal code 2^N, which no mode can output, so a good converter with
+       -2 mV offset showed a 2 LSB error.
+     - false failure of dc_codes
+     - errors taken over the 16 code-centre inputs only, ideal codes clamped to 2^N - 1;
+       0 V and 0.9 V feed the rail margin only.
+     - tests/dc_codes.test
+     - STATUS_R4
+   * - R5
+     - Mid-rail switches at ss_cold: the vref PMOS had almost no overdrive, so the MSB bottom
+       floated while the gnd side switched and the top fell to about 0 V.
+     - breaks rails and codes at ss_cold
+     - low-threshold switches, the vref PMOS in an n-well on vref, vref and gnd switches of
+       matched strength, break-before-make in the slice driver.
+     - dc bench rail margin over the whole transient at ss_cold
+     - STATUS_R5
+   * - R6
+     - en falling mid-frame grounded the bottoms while the top floated, and took it below 0 V.
+     - breaks the rails requirement
+     - rst closes at once when en falls; the bottoms go to gnd two clk_bit edges later.
+     - dc bench drops en mid-trial at 0.9 V
+     - STATUS_R6
+   * - R7
+     - Power budget: the reference energy is 0.66 C_tot vref^2 a conversion, and with equal
+       slices and a large comparator share the 3-bit ratio sat near 37 % of the 40 % limit.
+     - risks power_ratio_3bit
+     - branches 0 to 3 and the termination on single unit slices; nothing but leakage that does
+       not scale with mode; power averaged over whole input cycles.
+     - power bench, with vdda, vref and vcm shares for each mode
+     - STATUS_R7
+   * - R8
+     - SNDR: a systematic offset clips the full-scale sine (2 mV gives 48.4 dB, 5.2 mV 46.0 dB).
+     - risks model_sndr
+     - systematic offset kept small; the model will carry each corner's offset.
+     - model bench (not built yet)
+     - open: no model yet
+   * - R9
+     - CI time: the first per-bench costs came to 150 to 310 CPU-minutes.
+     - risks the CI aim
+     - faults aimed at short rows; bench CPU times recorded in the README.
+     - README, CI wall time
+     - STATUS_R9
+   * - R10
+     - Counts and corners: the array is 255 + 1 = 256 units, and budgets must be taken at their
+       binding corner (cap high at ss_cold for tracking, cap low at ff_hot for droop).
+     - minor
+     - 256 units; corners carry the MIM corner (ss_cold cap high, ff_hot cap low).
+     - spice/cdac.tcl checks that it wrote 256 units; LVS will count them once drawn
+     - STATUS_R10
+   * - R11
+     - A branch dropped by a fall in resolution keeps its bottom at vref and both plates float;
+       leakage then drags its top net towards 0 V, the top TG's off NMOS loses its gate margin
+       and drains the top plate in the following frames. No row saw it.
+     - codes after a mode drop, hot
+     - in the new mode's first tracking phase the dropped branch is held with its bottom at
+       gnd and its top TG and rst closed, and is cut off at both plates at k0.
+     - dc bench: an 8-to-7-bit change after an input above 0.45 V, with its own figure
+       dc.drop_err_lsb in the project's row mode_drop_codes
+     - STATUS_R11
+   * - R12
+     - An input step between the sampling instant and the opening of the sampling TGs pushes
+       the floating top plate past the rails (about 1.74 V or -0.04 V at ss_cold).
+     - breaks the rails requirement
+     - the sampling TGs open about 5 ns after rst (a delay in the slice driver), not half a
+       microsecond later.
+     - dc bench: full-scale vin steps both ways at k0 + 0.75 us, inside top_plate_in_rails
+     - STATUS_R12
+
+Considered and not taken: a held reference node beside the top plate for the comparator, to make
+feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion
+at 0.1 nA, far more than the top plate, so the comparator stays referred to vcm and the charge is
+removed at its source instead.

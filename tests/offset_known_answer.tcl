@@ -1,0 +1,91 @@
+# Offset bench known answer: 20 mV in series with vin moves the reported offset by +20 mV in
+# each mode, sample by sample; with the comparator clock held low the bench must fail.
+#
+# Each case runs the offset bench through signoff sim, at tt with two mismatch samples, in a
+# copy of the project with one patch from tests/cases applied.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set work [file join $root build known_answer]
+file delete -force $work
+file mkdir $work
+
+# Copy of the project (with its build) holding one patch; returns its folder.
+proc copy_with {name patch} {
+    global root work
+    set folder [file join $work $name]
+    exec rsync -a --exclude .git --exclude build/signoff --exclude build/known_answer $root/ $folder/
+    if {$patch ne ""} {
+        exec patch -d $folder -p1 -s -i [file join $root tests cases $patch]
+    }
+    return $folder
+}
+
+# Offset figures of every run: {seed {vos3_mv v vos5_mv v vos8_mv v} ...}; the sim's exit code.
+proc offsets {folder} {
+    set code 0
+    if {[catch {exec signoff sim signoff/torbit.toml offset --corner tt --samples 2 --out build/signoff/ka \
+            2>@1 << "" } output options]} {
+        set code 1
+    }
+    set found {}
+    foreach log [glob -nocomplain -directory $folder build/signoff/ka/spec/offset/*/run.log] {
+        if {![regexp {sample_(\d+)} [file tail [file dirname $log]] -> seed]} continue
+        set stream [open $log]
+        set text [read $stream]
+        close $stream
+        set values {}
+        foreach name {vos3_mv vos5_mv vos8_mv} {
+            if {[regexp -line "^$name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
+                dict set values $name $value
+            }
+        }
+        dict set found $seed $values
+    }
+    return [list $code $found $output]
+}
+
+proc in_copy {folder script} {
+    set here [pwd]
+    cd $folder
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        cd $here
+    }
+}
+
+set failures 0
+proc check {ok message} {
+    global failures
+    if {$ok} {
+        puts "ok: $message"
+    } else {
+        puts "FAILED: $message"
+        incr failures
+    }
+}
+
+# nominal and with 20 mV in series
+lassign [in_copy [copy_with plain ""] {offsets [pwd]}] code plain output
+check [expr {$code == 0}] "offset bench runs on the plain copy"
+lassign [in_copy [copy_with series offset_series_20mv.patch] {offsets [pwd]}] code series output
+check [expr {$code == 0}] "offset bench runs with 20 mV in series with vin"
+check [expr {[dict size $plain] == 2 && [dict size $series] == 2}] "two samples in each case"
+dict for {seed values} $plain {
+    foreach name {vos3_mv vos5_mv vos8_mv} {
+        if {![dict exists $values $name] || ![dict exists $series $seed $name]} {
+            check 0 "sample $seed printed $name in both cases"
+            continue
+        }
+        set moved [expr {[dict get $series $seed $name] - [dict get $values $name]}]
+        check [expr {abs($moved - 20.0) <= 0.5}] "sample $seed: $name moved by [format %.3f $moved] mV (20 +- 0.5)"
+    }
+}
+
+# comparator clock held low: no decision, so the bench must fail rather than report an edge
+lassign [in_copy [copy_with clock_low offset_clock_low.patch] {offsets [pwd]}] code stuck output
+check [expr {$code != 0 && [regexp {did not write its latch} $output]}] "offset bench fails with the comparator clock held low"
+
+puts "[expr {$failures == 0 ? {known answer passed} : {known answer FAILED}}]"
+exit [expr {$failures > 0}]
