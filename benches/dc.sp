@@ -43,7 +43,7 @@ Cdout1 dout1 0 2f
 Cdout0 dout0 0 2f
 Cdone done 0 2f
 
-.tran 10n {stimulus_end}
+.tran 100n {stimulus_end}
 
 * top plate against the rails over the whole run
 .meas tran top_min min v(xdut.xcore.top)

@@ -9,12 +9,12 @@
 .param x3=0 x5=0 x8=0
 
 * frame starts: park, then one frame a mode, upwards so that rejoining branches are reset by tracking
-.param f3=1u f5=4u f8=7u
+.param f3=0.5u f5=2.5u f8=4.5u
 .param edge=5n
 .csparam f3={f3}
 .csparam f5={f5}
 .csparam f8={f8}
-.csparam t_end={f8+3u}
+.csparam t_end={f8+2u}
 .csparam supply={vdd}
 
 * supplies
@@ -34,11 +34,11 @@ Vrst rst_drive 0 PWL(0 {vddd} {f3+1u} {vddd} {f3+1u+edge} 0
 + {f5} 0 {f5+edge} {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
 + {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
 
-* comparator fires once a frame, 0.5 us after the MSB trial
+* comparator fires once a frame, 0.3 us after the MSB trial
 Vclk cmp_clk_drive 0 PWL(0 0
-+ {f3+2u} 0 {f3+2u+edge} {vddd} {f3+2.5u} {vddd} {f3+2.5u+edge} 0
-+ {f5+2u} 0 {f5+2u+edge} {vddd} {f5+2.5u} {vddd} {f5+2.5u+edge} 0
-+ {f8+2u} 0 {f8+2u+edge} {vddd} {f8+2.5u} {vddd} {f8+2.5u+edge} 0)
++ {f3+1.6u} 0 {f3+1.6u+edge} {vddd} {f3+1.9u} {vddd} {f3+1.9u+edge} 0
++ {f5+1.6u} 0 {f5+1.6u+edge} {vddd} {f5+1.9u} {vddd} {f5+1.9u+edge} 0
++ {f8+1.6u} 0 {f8+1.6u+edge} {vddd} {f8+1.9u} {vddd} {f8+1.9u+edge} 0)
 
 * top TGs: branches 0-2 always in; 3-4 out of the 3-bit frame; 5-7 in the 8-bit frame only
 Vtop_low top_low_drive 0 {vddd}
@@ -57,26 +57,26 @@ Vsmp_high smp_high_drive 0 PWL(0 0
 + {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
 
 * MSB trial of each frame: its branch to vref, the rest of the frame's array to gnd
-Vup2 up2_drive 0 PWL(0 0 {f3+1.5u} 0 {f3+1.5u+edge} {vddd} {f5} {vddd} {f5+edge} 0)
-Vup4 up4_drive 0 PWL(0 0 {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0)
-Vup7 up7_drive 0 PWL(0 0 {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
+Vup2 up2_drive 0 PWL(0 0 {f3+1.3u} 0 {f3+1.3u+edge} {vddd} {f5} {vddd} {f5+edge} 0)
+Vup4 up4_drive 0 PWL(0 0 {f5+1.3u} 0 {f5+1.3u+edge} {vddd} {f8} {vddd} {f8+edge} 0)
+Vup7 up7_drive 0 PWL(0 0 {f8+1.3u} 0 {f8+1.3u+edge} {vddd})
 Vup_off up_off_drive 0 0
 
 * gnd switches: parked at first, then the trial's others
 Vdn_low dn_low_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
-+ {f3+1.5u} 0 {f3+1.5u+edge} {vddd} {f5} {vddd} {f5+edge} 0
-+ {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0
-+ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
++ {f3+1.3u} 0 {f3+1.3u+edge} {vddd} {f5} {vddd} {f5+edge} 0
++ {f5+1.3u} 0 {f5+1.3u+edge} {vddd} {f8} {vddd} {f8+edge} 0
++ {f8+1.3u} 0 {f8+1.3u+edge} {vddd})
 Vdn2 dn2_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
-+ {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0
-+ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
++ {f5+1.3u} 0 {f5+1.3u+edge} {vddd} {f8} {vddd} {f8+edge} 0
++ {f8+1.3u} 0 {f8+1.3u+edge} {vddd})
 Vdn3 dn3_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
-+ {f5+1.5u} 0 {f5+1.5u+edge} {vddd} {f8} {vddd} {f8+edge} 0
-+ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
++ {f5+1.3u} 0 {f5+1.3u+edge} {vddd} {f8} {vddd} {f8+edge} 0
++ {f8+1.3u} 0 {f8+1.3u+edge} {vddd})
 Vdn4 dn4_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
-+ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
++ {f8+1.3u} 0 {f8+1.3u+edge} {vddd})
 Vdn_high dn_high_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0
-+ {f8+1.5u} 0 {f8+1.5u+edge} {vddd})
++ {f8+1.3u} 0 {f8+1.3u+edge} {vddd})
 Vdn7 dn7_drive 0 PWL(0 {vddd} {f3} {vddd} {f3+edge} 0)
 
 * logic inputs of the core, 100 ohm each
@@ -166,9 +166,9 @@ while step < 8
 
   foreach m 3 5 8
     let start = f$m
-    let t_eval = start + 2u + 10n
-    let t_reset = start + 2.5u
-    let t_read = start + 2.9u
+    let t_eval = start + 1.6u + 10n
+    let t_reset = start + 1.9u
+    let t_read = start + 1.95u
     meas tran fell_p min v(LATCH_SET) from=$&t_eval to=$&t_reset
     meas tran fell_n min v(LATCH_RESET) from=$&t_eval to=$&t_reset
     meas tran q_read find v(q) at=$&t_read

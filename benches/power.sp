@@ -43,7 +43,7 @@ Cdout1 dout1 0 2f
 Cdout0 dout0 0 2f
 Cdone done 0 2f
 
-.tran 10n {stimulus_end}
+.tran 100n {stimulus_end}
 
 * Windows of four whole frames (one cycle of the list), from a quiet point 0.75 us before k0.
 .param p8_from={frame_k0_2-0.75u} p8_to={frame_k0_6-0.75u}
