@@ -127,38 +127,44 @@ xcore vin vref vcm vdda 0 rst cmp_clk
 * the output's load: one logic input
 Cq q 0 2f
 
+* The top plate floats on as little as 0.2 pF, where the default tolerance lets a frame drift by
+* several mV; 1e-4 agreed with 1e-5 to one bisection step.
+.option reltol=1e-4
+
 .control
 set noaskquit
 * A decision counts only when the comparator wrote its SR latch in that frame: exactly one
-* latch input fell while clk was high, and q agrees with it. Otherwise the run fails.
+* latch input (xs sets q, ys clears it) rose while clk was high, and q agrees with it.
+* Otherwise the run fails.
 foreach m 3 5 8
   let lo$m = -0.05
   let hi$m = 0.05
 end
+let mm_first = 0
 let step = -2
-while step < 8
+while step lt 8
   foreach m 3 5 8
-    if step = -2
+    if step eq -2
       let x$m = lo$m
     end
-    if step = -1
+    if step eq -1
       let x$m = hi$m
     end
-    if step >= 0
+    if step ge 0
       let x$m = (lo$m + hi$m) / 2
     end
     let x = x$m
     alterparam x$m = $&x
   end
   reset
-  tran 5n $&t_end
+  tran 50n $&t_end
 
   * one mismatch-bearing quantity, which must not move within a sample
-  let mm = MISMATCH_QUANTITY
-  if step = -2
+  let mm = @m.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8[delvto]
+  if step eq -2
     let mm_first = mm
   end
-  if abs(mm - mm_first) > 1e-12
+  if abs(mm - mm_first) gt 1e-12
     echo Error: mismatch was drawn again within the sample
     quit 1
   end
@@ -168,38 +174,38 @@ while step < 8
     let start = f$m
     let t_eval = start + 1.6u + 10n
     let t_reset = start + 1.9u
-    let t_read = start + 1.95u
-    meas tran fell_p min v(LATCH_SET) from=$&t_eval to=$&t_reset
-    meas tran fell_n min v(LATCH_RESET) from=$&t_eval to=$&t_reset
+    let t_read = start + 1.85u
+    meas tran set_peak max v(xcore.xcmp.xs) from=$&t_eval to=$&t_reset
+    meas tran clear_peak max v(xcore.xcmp.ys) from=$&t_eval to=$&t_reset
     meas tran q_read find v(q) at=$&t_read
     let half = supply / 2
-    let set_low = fell_p < half
-    let reset_low = fell_n < half
-    let decision = q_read > half
-    if set_low + reset_low <> 1
-      echo Error: the comparator did not write its latch in the $m-bit frame at step $&step
+    let set_seen = set_peak gt half
+    let clear_seen = clear_peak gt half
+    let decision = q_read gt half
+    if set_seen + clear_seen ne 1
+      echo Error: the comparator did not write its latch in the frame of $m bits at step $&step
       quit 1
     end
-    if decision <> set_low
-      echo Error: q disagrees with the latch input that fell in the $m-bit frame at step $&step
+    if decision ne set_seen
+      echo Error: q disagrees with the latch input that rose in the frame of $m bits at step $&step
       quit 1
     end
     * q = 1: vin is below the MSB trial level, so the trip lies above x
-    if step = -2
-      if decision = 0
-        echo Error: the low end of the $m-bit search decided 0
+    if step eq -2
+      if decision eq 0
+        echo Error: the low end of the search at $m bits decided 0
         quit 1
       end
     end
-    if step = -1
-      if decision = 1
-        echo Error: the high end of the $m-bit search decided 1
+    if step eq -1
+      if decision eq 1
+        echo Error: the high end of the search at $m bits decided 1
         quit 1
       end
     end
-    if step >= 0
+    if step ge 0
       let x = x$m
-      if decision = 1
+      if decision eq 1
         let lo$m = x
       else
         let hi$m = x
@@ -217,10 +223,10 @@ echo vos3_mv = $&vos3
 echo vos5_mv = $&vos5
 echo vos8_mv = $&vos8
 let worst = abs(vos3)
-if abs(vos5) > worst
+if abs(vos5) gt worst
   let worst = abs(vos5)
 end
-if abs(vos8) > worst
+if abs(vos8) gt worst
   let worst = abs(vos8)
 end
 echo vos_mv = $&worst

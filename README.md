@@ -1,0 +1,78 @@
+# Torbit
+
+Torbit is a successive-approximation ADC for one channel of a neural recording implant. It converts a
+single-ended 0 to 0.9 V input at 100 kS/s with a resolution of 3 to 8 bits, chosen by pin, and its
+analog power falls as the resolution drops. It is built in SKY130 at 1.8 V (1.7 to 1.9 V, 0 to 70 C)
+as a hard macro.
+
+Each branch of the binary capacitor array has its own top-plate and bottom-plate switches, so the
+branches that the selected resolution does not use are cut off at both plates and draw no charge.
+The top plate is reset to mid-rail and the full scale is 0.9 V, so the top plate stays between the
+rails without a negative supply.
+
+```
+ vin ──10k── sampling TG ──┐   one slice a branch (k = 0..7) and one for the termination
+ vref ─1k─── vref switch ──┼── bottom_k ──|| 2^k Cu ── top_k ── top TG ──┐
+ gnd ─────── gnd switch ───┘                                              │
+ vcm ─1k──┬────────────── reset switch (sw_rst) ───────────────── top ───┤
+          └──────────────────────────────────────── cmp (StrongARM) ◄────┘
+                                                     │ q
+ clk_bit, clk_samp, en, sel[8:3] ──► sar_ctrl ──► dout[7:0], done
+                                       │ rst, cmp_clk, top[7:0], smp[8:0], up[7:0], dn[8:0]
+                                       ▼
+                          drv: nine slice drivers on vdda
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. It runs the benches at the corners and holds
+each figure to the specification; only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+
+## Set-up and test
+
+```
+apt-get install -y tcl tcllib make rsync patch
+make
+```
+
+`make` builds the xschem netlists into `build/xschem`, the array netlist from its generator and the
+logic for co-simulation. The test command is `make test`: it runs the Tcl unit tests, checks that the
+committed array netlist is what its generator writes, runs the offset bench's known-answer cases,
+then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with
+`N passed, N failed`. `.ci/run` installs the packages and calls it.
+
+The EDA tools (ngspice 45 with d_cosim, Icarus Verilog, xschem) and the SKY130 kit under `PDK_ROOT`
+come with the machine.
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| vin | in | input, 0 to 0.9 V, from a 10 kohm source |
+| vref | in | 0.9 V reference, 1 kohm source |
+| vcm | in | mid-rail (vdda/2), 1 kohm source; top-plate reset level and comparator reference |
+| vdda, vddd, vss | supply | analog and logic 1.8 V, ground |
+| clk_bit | in | 1 MHz bit clock |
+| clk_samp | in | 100 kHz sample clock, high for 1 us, edges on clk_bit falling edges; its fall is the sampling instant |
+| en | in | low: reset switch closed at once, bottom plates grounded after two clk_bit edges, dout = 0 |
+| sel[8:3] | in | one-hot resolution, latched on the clk_bit edge before clk_samp rises; highest set bit wins, none set is 8 bits |
+| dout[7:0] | out | MSB-aligned code, held until the next done |
+| done | out | high for one clk_bit cycle when dout is new |
+
+## Files
+
+| folder | content |
+|---|---|
+| `xschem/` | leaf cells: `sw_slice`, `sw_rst`, `drv`, `cmp` |
+| `spice/` | `cdac.spice` (typed out by `cdac.tcl`), estimated wire loads, `core.spice`, `torbit.spice` |
+| `rtl/` | `sar_ctrl.sv` |
+| `benches/` | ngspice decks `dc`, `offset`, `droop`, `power` and the input tables of dc and power |
+| `scripts/` | bench stimulus generator and the dc code measurement |
+| `signoff/` | `torbit.toml`, the locked limits and the open items |
+| `tests/` | unit tests, the offset known-answer test, planted faults in `faults/`, test inputs in `cases/` |
+| `doc/` | design review and design notes |
