@@ -134,7 +134,7 @@ Cq q 0 2f
 .control
 set noaskquit
 * A decision counts only when the comparator wrote its SR latch in that frame: exactly one
-* latch input (xs sets q, ys clears it) rose while clk was high, and q agrees with it.
+* latch input (decided_p sets q, decided_n clears it) rose while clk was high, and q agrees with it.
 * Otherwise the run fails.
 foreach m 3 5 8
   let lo$m = -0.05
@@ -175,8 +175,8 @@ while step lt 8
     let t_eval = start + 1.6u + 10n
     let t_reset = start + 1.9u
     let t_read = start + 1.85u
-    meas tran set_peak max v(xcore.xcmp.xs) from=$&t_eval to=$&t_reset
-    meas tran clear_peak max v(xcore.xcmp.ys) from=$&t_eval to=$&t_reset
+    meas tran set_peak max v(xcore.xcmp.decided_p) from=$&t_eval to=$&t_reset
+    meas tran clear_peak max v(xcore.xcmp.decided_n) from=$&t_eval to=$&t_reset
     meas tran q_read find v(q) at=$&t_read
     let half = supply / 2
     let set_seen = set_peak gt half

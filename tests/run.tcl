@@ -44,9 +44,8 @@ lassign [run tclsh spice/cdac.tcl build/cdac.check.spice] code output
 set same [expr {$code == 0 && ![catch {exec cmp -s spice/cdac.spice build/cdac.check.spice}]}]
 outcome "cdac.spice is what cdac.tcl writes" $same
 
-# offset bench known answer and its failing copy
-lassign [run tclsh tests/offset_known_answer.tcl] code output
-outcome "offset bench known answer" [expr {$code == 0}]
+# The offset known-answer runs go on beside the sign-off runs, which leave cores idle at the end.
+set known_answer [open "|tclsh tests/offset_known_answer.tcl 2>@1"]
 
 # sign-off, whole, on each configuration
 foreach config $argv {
@@ -54,6 +53,10 @@ foreach config $argv {
     set verdict [lindex [split [string trim $output] "\n"] end]
     outcome "signoff run $config: $verdict" [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]}]
 }
+
+# offset bench known answer and its failing copy
+puts [read $known_answer]
+outcome "offset bench known answer" [expr {![catch {close $known_answer}]}]
 
 puts "\nOpen items (signoff/pending):"
 set stream [open signoff/pending]
