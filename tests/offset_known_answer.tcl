@@ -25,9 +25,10 @@ proc copy_with {name patch} {
 proc offsets {folder} {
     set code 0
     if {[catch {exec signoff sim signoff/torbit.toml offset --corner tt --samples 2 --out build/signoff/ka \
-            2>@1 << "" } output options]} {
+            << "" 2>@1} output]} {
         set code 1
     }
+    puts $output
     set found {}
     foreach log [glob -nocomplain -directory $folder build/signoff/ka/spec/offset/*/run.log] {
         if {![regexp {sample_(\d+)} [file tail [file dirname $log]] -> seed]} continue

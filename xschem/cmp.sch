@@ -10,9 +10,10 @@ C {devices/ipin.sym} -400 -1320 0 0 {name=p3 lab=clk}
 C {devices/opin.sym} -400 -1280 0 0 {name=p4 lab=q}
 C {devices/iopin.sym} -400 -1240 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p6 lab=vss}
-T {The tail opens as soon as either flag rises, so the pair never reaches strong inversion.} -40 -1560 0 0 0.3 0.3 {}
-T {The SR latch uses NOR gates because the flags are active high.} -40 -1530 0 0 0.3 0.3 {}
-T {M13 and M14 take the charge the pair draws from the floating top plate back on the clock edge.} -40 -1500 0 0 0.3 0.3 {}
+T {M3 cuts the tail as soon as either flag rises, so the pair never reaches strong inversion.} -40 -1590 0 0 0.3 0.3 {}
+T {The SR latch uses NOR gates because the flags are active high.} -40 -1560 0 0 0.3 0.3 {}
+T {M13 and M14 return the charge the pair draws from the floating top plate on the clock edge.} -40 -1530 0 0 0.3 0.3 {}
+T {M5 takes its gate from inn (vcm), so the tail current follows the corner without a bias circuit.} -40 -1500 0 0 0.3 0.3 {}
 T {input pair} -40 -710 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M1 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,7 +97,7 @@ C {devices/lab_pin.sym} 380 -930 0 1 {name=l33 lab=out_n}
 C {devices/lab_pin.sym} 340 -900 0 0 {name=l34 lab=out_p}
 C {devices/lab_pin.sym} 380 -870 0 1 {name=l35 lab=drain_n}
 C {devices/lab_pin.sym} 380 -900 0 1 {name=l36 lab=vss}
-T {gain 23 to input} 300 -850 0 0 0.2 0.2 {}
+T {offset divided by 23} 300 -850 0 0 0.2 0.2 {}
 T {precharge} 860 -1260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -1150 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -143,7 +144,7 @@ C {devices/lab_pin.sym} 1280 -630 0 1 {name=l53 lab=clk_buf}
 C {devices/lab_pin.sym} 1240 -600 0 0 {name=l54 lab=inn}
 C {devices/lab_pin.sym} 1280 -570 0 1 {name=l55 lab=clk_buf}
 C {devices/lab_pin.sym} 1280 -600 0 1 {name=l56 lab=vss}
-T {matches inp, kick via 1k} 1200 -550 0 0 0.2 0.2 {}
+T {cancels inn kick via 1 kohm} 1200 -550 0 0 0.2 0.2 {}
 T {clock buffer} 1760 -1260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -1150 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,14 @@
+Slice drivers and comparator over their energy budgets
+======================================================
+
+At tt the nine slice drivers draw 0.37 uW at 8 bits against a budget of 0.20 uW (0.26 uW without
+the estimated 10 fF of wire on each output), and the comparator takes 134 to 158 fJ a decision
+against 120 fJ. Both were measured on the blocks alone, in the scratch benches of their design.
+
+Cause: the driver delays its sampling gates by about 5 ns and keeps break-before-make on the
+bottom-plate switches, and each of those stages toggles every frame; the comparator's clock buffer
+and its two neutralisation dummies take 50 fJ of every decision.
+
+Fix: none needed for the specification, since the whole converter measures 0.67 uW at 8 bits and 20 %
+at 3 bits (power bench, tt). The budgets stand for the next pass on the driver, whose 41
+transistors are also the largest share of every simulation.
