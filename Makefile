@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 LEAVES := sw_slice sw_rst drv cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 STIMULI := build/dc_stimulus.spice build/power_stimulus.spice
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists rtl stimuli cdac test tcltests known-answer signoff clean
 .DELETE_ON_ERROR:
@@ -40,7 +40,7 @@ build/%_stimulus.spice: benches/%_frames.tcl scripts/stimulus.tcl
 	tclsh scripts/stimulus.tcl $< > $@
 
 test: all
-	tclsh scripts/run_tests.tcl $(CONFIGS)
+	tclsh tests/run.tcl $(CONFIGS)
 
 clean:
 	rm -rf build
