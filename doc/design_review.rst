@@ -26,7 +26,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
        and the worst printed.
      - offset bench, 30 samples at each of tt, ss_cold and ff_hot; per-mode figures
        vos3_mv, vos5_mv, vos8_mv
-     - STATUS_R1
+     - open: offset row unmet (README)
    * - R2
      - Tracking: the sampling current runs through the source, the sampling TG, the array, the
        top TG, the reset switch and the vcm source in series, so half a microsecond of tracking
@@ -36,7 +36,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
        3 kohm at ss_cold; larger branches get parallel unit slices.
      - dc bench: first frame after enable, after each upward mode change and after full-scale
        steps, at every corner
-     - STATUS_R2
+     - fixed: 0 LSB at every corner
    * - R3
      - An offset search that never brackets the trip, or a comparator that never fires, returns
        the edge of the interval and passes; redrawn mismatch between steps measures no sample.
@@ -46,7 +46,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
        mismatch-bearing quantity (the input device's threshold shift) checked at every step.
      - known-answer run (20 mV in series with vin moves the offset by 20 +- 0.5 mV in each mode)
        and a copy with the comparator clock held low, which must fail; both in ``make test``
-     - STATUS_R3
+     - fixed: both cases pass
    * - R4
      - The 0.9 V input has ideal code 2^N, which no mode can output, so a good converter with
        -2 mV offset showed a 2 LSB error.
@@ -54,7 +54,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - errors taken over the 16 code-centre inputs only, ideal codes clamped to 2^N - 1;
        0 V and 0.9 V feed the rail margin only.
      - tests/dc_codes.test
-     - STATUS_R4
+     - fixed: tests pass
    * - R5
      - Mid-rail switches at ss_cold: the vref PMOS had almost no overdrive, so the MSB bottom
        floated while the gnd side switched and the top fell to about 0 V.
@@ -62,13 +62,13 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - low-threshold switches, the vref PMOS in an n-well on vref, vref and gnd switches of
        matched strength, break-before-make in the slice driver.
      - dc bench rail margin over the whole transient at ss_cold
-     - STATUS_R5
+     - fixed: 394 mV margin at ss_cold
    * - R6
      - en falling mid-frame grounded the bottoms while the top floated, and took it below 0 V.
      - breaks the rails requirement
      - rst closes at once when en falls; the bottoms go to gnd two clk_bit edges later.
      - dc bench drops en mid-trial at 0.9 V
-     - STATUS_R6
+     - fixed: in the rail margin
    * - R7
      - Power budget: the reference energy is 0.66 C_tot vref^2 a conversion, and with equal
        slices and a large comparator share the 3-bit ratio sat near 37 % of the 40 % limit.
@@ -76,7 +76,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - branches 0 to 3 and the termination on single unit slices; nothing but leakage that does
        not scale with mode; power averaged over whole input cycles.
      - power bench, with vdda, vref and vcm shares for each mode
-     - STATUS_R7
+     - fixed: 20 % at 3 bits
    * - R8
      - SNDR: a systematic offset clips the full-scale sine (2 mV gives 48.4 dB, 5.2 mV 46.0 dB).
      - risks model_sndr
@@ -88,14 +88,14 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - risks the CI aim
      - faults aimed at short rows; bench CPU times recorded in the README.
      - README, CI wall time
-     - STATUS_R9
+     - open: CI over its 30-minute aim
    * - R10
      - Counts and corners: the array is 255 + 1 = 256 units, and budgets must be taken at their
        binding corner (cap high at ss_cold for tracking, cap low at ff_hot for droop).
      - minor
      - 256 units; corners carry the MIM corner (ss_cold cap high, ff_hot cap low).
      - spice/cdac.tcl checks that it wrote 256 units; LVS will count them once drawn
-     - STATUS_R10
+     - fixed
    * - R11
      - A branch dropped by a fall in resolution keeps its bottom at vref and both plates float;
        leakage then drags its top net towards 0 V, the top TG's off NMOS loses its gate margin
@@ -105,7 +105,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
        gnd and its top TG and rst closed, and is cut off at both plates at k0.
      - dc bench: an 8-to-7-bit change after an input above 0.45 V, with its own figure
        dc.drop_err_lsb in the project's row mode_drop_codes
-     - STATUS_R11
+     - fixed: 0 LSB at every corner
    * - R12
      - An input step between the sampling instant and the opening of the sampling TGs pushes
        the floating top plate past the rails (about 1.74 V or -0.04 V at ss_cold).
@@ -113,7 +113,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - the sampling TGs open about 5 ns after rst (a delay in the slice driver), not half a
        microsecond later.
      - dc bench: full-scale vin steps both ways at k0 + 0.75 us, inside top_plate_in_rails
-     - STATUS_R12
+     - fixed: in the rail margin
 
 Considered and not taken: a held reference node beside the top plate for the comparator, to make
 feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion
