@@ -26,7 +26,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
        and the worst printed.
      - offset bench, 30 samples at each of tt, ss_cold and ff_hot; per-mode figures
        vos3_mv, vos5_mv, vos8_mv
-     - open: offset row unmet (README)
+     - open: offset row unmet, 20.1 mV worst
    * - R2
      - Tracking: the sampling current runs through the source, the sampling TG, the array, the
        top TG, the reset switch and the vcm source in series, so half a microsecond of tracking
@@ -76,7 +76,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - branches 0 to 3 and the termination on single unit slices; nothing but leakage that does
        not scale with mode; power averaged over whole input cycles.
      - power bench, with vdda, vref and vcm shares for each mode
-     - fixed: 20 % at 3 bits
+     - fixed: 21.6 % at 3 bits
    * - R8
      - SNDR: a systematic offset clips the full-scale sine (2 mV gives 48.4 dB, 5.2 mV 46.0 dB).
      - risks model_sndr

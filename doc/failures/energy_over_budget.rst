@@ -9,6 +9,6 @@ Cause: the driver delays its sampling gates by about 5 ns and keeps break-before
 bottom-plate switches, and each of those stages toggles every frame; the comparator's clock buffer
 and its two neutralisation dummies take 50 fJ of every decision.
 
-Fix: none needed for the specification, since the whole converter measures 0.67 uW at 8 bits and 20 %
-at 3 bits (power bench, tt). The budgets stand for the next pass on the driver, whose 41
+Fix: none needed for the specification, since the whole converter measures 0.695 uW at 8 bits and 21.6 %
+at 3 bits (power bench, tt, CI run of 119b875). The budgets stand for the next pass on the driver, whose 41
 transistors are also the largest share of every simulation.

@@ -27,8 +27,8 @@ rails without a negative supply.
 
 All figures are from the schematic (every block as transistors, the array with estimated wire
 loads), made by one run of `.ci/run` in a clean clone of commit 119b875 on 2026-12-24 (8 cores,
-`signoff run signoff/torbit.toml`); nothing is drawn or extracted yet, and no model exists yet.
-The CI run took more than 30 minutes of wall time, over its 30-minute aim, mostly in the offset
+`signoff run signoff/torbit.toml`), whose circuits, benches and tests are those of this commit; nothing is drawn or extracted yet, and no model exists yet.
+That CI run ended `4 passed, 0 failed` with SIGNOFF OPEN and took 61 minutes of wall time, over its 30-minute aim, mostly in the offset
 bench's 90 mismatch runs.
 
 | row | limit | figure | source | status |
@@ -36,10 +36,10 @@ bench's 90 mismatch runs.
 | dc_codes | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | schematic, dc bench | met |
 | dc_codes_typical | <= 1 LSB at tt | 0 LSB | schematic, dc bench | met |
 | top_plate_in_rails | >= 0 mV | 394.4 mV (ss_cold); 445.4 tt, 498.1 ff_hot | schematic, dc bench | met |
-| offset | <= 12 mV, 30 samples at each corner | not yet read from the run | schematic, offset bench | unmet, pending |
-| droop | <= 0.25 LSB at ff_hot | not yet read from the run | schematic, droop bench | open |
-| power_8bit | <= 1.5 uW at tt | not yet read from the run | schematic, power bench | open |
-| power_ratio_3bit | <= 40 % at tt | not yet read from the run | schematic, power bench | open |
+| offset | <= 12 mV, 30 samples at each corner | tt worst 17.4 mV, 12 of 29 samples over 12; ss_cold worst 14.6 mV, 3 of 27 samples over 12; ff_hot worst 20.1 mV, 17 of 30 samples over 12 | schematic, offset bench | unmet, pending |
+| droop | <= 0.25 LSB at ff_hot | 0.050 LSB | schematic, droop bench | met |
+| power_8bit | <= 1.5 uW at tt | 0.695 uW | schematic, power bench | met |
+| power_ratio_3bit | <= 40 % at tt | 21.6 % (0.150 uW at 3 bits) | schematic, power bench | met |
 | model_dnl | <= 0.5 LSB | not built | model | pending |
 | model_inl | <= 0.75 LSB | not built | model | pending |
 | model_monotonic | 0 reversals | not built | model | pending |
@@ -57,10 +57,12 @@ bench's 90 mismatch runs.
 
 The offset bench also prints each mode's offset (vos3_mv, vos5_mv, vos8_mv): the 3-bit mode is the
 worst, with about 10 mV of systematic offset from reset feedthrough and comparator kick on its
-0.2 pF array. The power bench prints the shares: not yet read from the run.
+0.2 pF array. Four of the 90 offset samples stopped without a figure: one search step landed so
+near the trip that neither latch input rose within the bench's 300 ns compare, and the bench fails
+rather than guess. The power bench prints the shares: at 8 bits vdda 0.347, vref 0.325 and vcm 0.023 uW; at 3 bits 0.139, 0.011 and 0.001 uW.
 
 Bench CPU in that run, each ngspice run on one core while eight ran at once: dc 814 to 866 s a
-corner, offset about 300 s a sample, power not yet read, droop not yet read.
+corner, offset 255 s a sample, power 206 s, droop 133 s.
 
 ## Sign-off
 
