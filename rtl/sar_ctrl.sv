@@ -1,8 +1,10 @@
 // The SAR controller runs one conversion for every clk_samp pulse. The branches of the selected
-// resolution track the input while clk_samp is high, and each following clk_bit edge tries one
-// branch, MSB first, and reads the comparator's decision on the one before. The code goes out
-// MSB-aligned on dout with a one-cycle done strobe, and unused branches are cut off at both plates.
-// Dropping en closes the top-plate reset at once and grounds the bottoms two clk_bit edges later.
+// array track the input while clk_samp is high, and each following clk_bit edge tries one
+// branch, MSB first, and reads the comparator's decision on the one before. Modes below 5 bits
+// convert on the 5-bit array and try only its upper branches, so the lower ones stay with the
+// termination. The code goes out MSB-aligned on dout with a one-cycle done strobe, branches
+// above the array are cut off at both plates, and dropping en closes the top-plate reset at
+// once and grounds the bottoms two clk_bit edges later.
 
 // Icarus under d_cosim takes its time step from this unit.
 `timescale 1ns / 1ns
@@ -28,6 +30,7 @@ module sar_ctrl (
     logic       idle_settled;
 
     logic [7:0] used;
+    logic [7:0] tried;
     logic [7:0] conn;
     logic       armed;
     logic       busy;
@@ -42,20 +45,26 @@ module sar_ctrl (
     logic       last_read;
     logic       mode_open;
 
-    // Highest set sel bit wins, none set means 8 bits
-    function automatic logic [7:0] mode_mask(input logic [8:3] s);
+    // Branches tried in each mode; highest set sel bit wins, none set means 8 bits
+    function automatic logic [7:0] trial_mask(input logic [8:3] s);
         casez (s)
-            6'b1?????: mode_mask = 8'hff;
-            6'b01????: mode_mask = 8'h7f;
-            6'b001???: mode_mask = 8'h3f;
-            6'b0001??: mode_mask = 8'h1f;
-            6'b00001?: mode_mask = 8'h0f;
-            6'b000001: mode_mask = 8'h07;
-            default:   mode_mask = 8'hff;
+            6'b1?????: trial_mask = 8'hff;
+            6'b01????: trial_mask = 8'h7f;
+            6'b001???: trial_mask = 8'h3f;
+            6'b0001??: trial_mask = 8'h1f;
+            6'b00001?: trial_mask = 8'h1e;
+            6'b000001: trial_mask = 8'h1c;
+            default:   trial_mask = 8'hff;
         endcase
     endfunction
 
-    // Branch k's bit goes to dout[k + 8 - N]
+    // The array never shrinks below the 5-bit one: a fixed charge on the top (comparator
+    // kick, reset feedthrough) would otherwise land on as few as 8 units in 3-bit mode.
+    function automatic logic [7:0] array_mask(input logic [7:0] t);
+        array_mask = t | 8'h1f;
+    endfunction
+
+    // Branch k's bit goes to dout[k + 8 - max(N, 5)]
     function automatic logic [7:0] msb_align(input logic [7:0] c, input logic [7:0] mask);
         case (mask)
             8'h07:   msb_align = {c[2:0], 5'b0};
@@ -84,15 +93,16 @@ module sar_ctrl (
 
     // Trial step. A high q (input below the trial level) returns the branch just tried to gnd.
     assign kept       = q ? 8'h00 : trial;
-    assign next_trial = trial >> 1;
+    assign next_trial = (trial >> 1) & tried;
     assign final_code = code | kept;
-    assign last_read  = busy & trial[0];
+    assign last_read  = busy & ~|next_trial;
     assign mode_open  = !clk_samp && !armed && (!busy || last_read);
 
     // Sequencer
     always_ff @(posedge clk_bit or negedge run)
         if (!run) begin
             used   <= 8'hff;
+            tried  <= 8'hff;
             conn   <= 8'hff;
             armed  <= 1'b0;
             busy   <= 1'b0;
@@ -105,8 +115,10 @@ module sar_ctrl (
         end else begin
             done <= 1'b0;
 
-            if (mode_open)
-                used <= mode_mask(sel);
+            if (mode_open) begin
+                tried <= trial_mask(sel);
+                used  <= array_mask(trial_mask(sel));
+            end
 
             if (clk_samp) begin
                 conn   <= used;
