@@ -3,16 +3,17 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export TMPDIR ?= /tmp
+PYTHON_EXE ?= python3
 
 LEAVES := sw_slice sw_rst drv cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 STIMULI := build/dc_stimulus.spice build/power_stimulus.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl stimuli cdac test tcltests known-answer signoff clean
+.PHONY: all netlists rtl stimuli cdac layout plot test tcltests known-answer signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists cdac rtl stimuli
+all: netlists cdac rtl stimuli layout
 
 netlists: $(NETLISTS)
 
@@ -22,10 +23,23 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
 
-cdac: spice/cdac.spice
+cdac: spice/cdac.spice spice/cdac_wired.spice
 
-spice/cdac.spice: spice/cdac.tcl
-	tclsh $< $@
+spice/cdac.spice spice/cdac_wired.spice &: spice/cdac.tcl
+	tclsh $< spice/cdac.spice spice/cdac_wired.spice
+
+layout: build/layout/cdac.gds
+
+# Magic leaves its .mag cells beside the GDS.
+build/layout/cdac.gds: layout/cdac.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/$< > cdac.log 2>&1 || { cat cdac.log; exit 1; }
+	@test -s $@ || { cat $(@D)/cdac.log; echo "magic wrote no GDS"; exit 1; }
+
+plot: doc/layout.png
+
+doc/layout.png: layout/plot.py build/layout/cdac.gds
+	$(PYTHON_EXE) $< build/layout/cdac.gds $@
 
 rtl: build/sar_ctrl.vvp
 

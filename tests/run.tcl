@@ -38,11 +38,13 @@ foreach file [lsort [glob -nocomplain tests/*.test]] {
     outcome [file tail $file] [expr {$code == 0 && $summary}]
 }
 
-# generated netlist equals its generator's output
+# generated netlists equal their generator's output
 file mkdir build
-lassign [run tclsh spice/cdac.tcl build/cdac.check.spice] code output
-set same [expr {$code == 0 && ![catch {exec cmp -s spice/cdac.spice build/cdac.check.spice}]}]
-outcome "cdac.spice is what cdac.tcl writes" $same
+lassign [run tclsh spice/cdac.tcl build/cdac.check.spice build/cdac_wired.check.spice] code output
+foreach name {cdac cdac_wired} {
+    set same [expr {$code == 0 && ![catch {exec cmp -s spice/$name.spice build/$name.check.spice}]}]
+    outcome "$name.spice is what cdac.tcl writes" $same
+}
 
 # The offset known-answer runs go on beside the sign-off runs, which leave cores idle at the end.
 set known_answer [open "|tclsh tests/offset_known_answer.tcl 2>@1"]
