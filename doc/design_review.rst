@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, from the specification and the plan alone,
-by working concrete cases through it. A second review of the plan added two cases on mode changes
-and on the sampling window. Each finding below has a fix in the design or the benches, and the
-test or run that covers it. Status is as of the last CI run named in the README.
+by working concrete cases through it (R1 to R10). A second review of the plan added two cases on
+mode changes and on the sampling window (C1 and C2). The first converter was then reviewed from
+its netlists, a nominal 3-bit frame at tt and the offset samples of a CI run (R11 to R15). Each
+finding below has a fix in the design or the benches, and the test or run that covers it. Status
+is as of the last CI run named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +98,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - 256 units; corners carry the MIM corner (ss_cold cap high, ff_hot cap low).
      - spice/cdac.tcl checks that it wrote 256 units; LVS will count them once drawn
      - fixed
-   * - R11
+   * - C1
      - A branch dropped by a fall in resolution keeps its bottom at vref and both plates float;
        leakage then drags its top net towards 0 V, the top TG's off NMOS loses its gate margin
        and drains the top plate in the following frames. No row saw it.
@@ -106,7 +108,7 @@ test or run that covers it. Status is as of the last CI run named in the README.
      - dc bench: an 8-to-7-bit change after an input above 0.45 V, with its own figure
        dc.drop_err_lsb in the project's row mode_drop_codes
      - fixed: 0 LSB at every corner
-   * - R12
+   * - C2
      - An input step between the sampling instant and the opening of the sampling TGs pushes
        the floating top plate past the rails (about 1.74 V or -0.04 V at ss_cold).
      - breaks the rails requirement

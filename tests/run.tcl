@@ -46,26 +46,63 @@ foreach name {cdac cdac_wired} {
     outcome "$name.spice is what cdac.tcl writes" $same
 }
 
-# The offset known-answer runs go on beside the sign-off runs, which leave cores idle at the end.
-set known_answer [open "|tclsh tests/offset_known_answer.tcl 2>@1"]
+# The configurations and the offset known-answer runs go on side by side, so that no core idles
+# while one of them finishes its last runs.
+# Each run writes to its own log, so that none stalls on a full pipe while another is read.
+proc start {log args} {
+    return [list [open "|$args >& $log"] $log]
+}
+
+# Output of a started run, and whether it exited 0.
+proc finish {run} {
+    lassign $run pipe log
+    read $pipe
+    set code 0
+    if {[catch {close $pipe}]} {
+        set code 1
+    }
+    set stream [open $log]
+    set output [read $stream]
+    close $stream
+    puts $output
+    return [list $code $output]
+}
+
+set known_answer [start build/known_answer.log tclsh tests/offset_known_answer.tcl]
+set runs {}
+foreach config $argv {
+    dict set runs $config [start build/[file rootname [file tail $config]].log signoff run $config]
+}
 
 # sign-off, whole, on each configuration
-foreach config $argv {
-    lassign [run signoff run $config] code output
+dict for {config run} $runs {
+    lassign [finish $run] code output
     set verdict [lindex [split [string trim $output] "\n"] end]
     outcome "signoff run $config: $verdict" [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]}]
 }
 
 # offset bench known answer and its failing copy
-puts [read $known_answer]
-outcome "offset bench known answer" [expr {![catch {close $known_answer}]}]
+lassign [finish $known_answer] code output
+outcome "offset bench known answer" [expr {$code == 0}]
+
+puts "\nSimulation time by bench:"
+run tclsh scripts/bench_times.tcl
 
 puts "\nOpen items (signoff/pending):"
 set stream [open signoff/pending]
 puts -nonewline [read $stream]
 close $stream
 
+# CPU time of every finished child of this run (user and system), from the kernel's own count
+set stream [open /proc/[pid]/stat]
+set stat [read $stream]
+close $stream
+set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]] " "]
+set ticks [exec getconf CLK_TCK]
+set child_cpu [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+
 puts ""
+puts [format "CPU time of the tests and sign-off runs: %.1f min" [expr {$child_cpu / 60.0}]]
 if {[info exists env(TORBIT_START)]} {
     puts "wall time since the start of CI: [expr {[clock seconds] - $env(TORBIT_START)}] s"
 }

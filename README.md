@@ -101,6 +101,25 @@ come with the machine.
 | dout[7:0] | out | MSB-aligned code, held until the next done |
 | done | out | high for one clk_bit cycle when dout is new |
 
+## Modes
+
+Each mode samples on its array and tries its branches MSB first, one a clk_bit cycle. Below 5 bits
+the array stays the 5-bit one and only its upper branches are tried: the lower branches sample vin
+with the termination and go to gnd with it. The code is then that of an N-bit array, and a fixed
+charge on the top plate (comparator kick, reset feedthrough) lands on 32 units rather than 8.
+Branches above the array are cut off at both plates and their gates do not toggle.
+
+| sel (highest set bit) | bits N | array (units) | branches tried | code on |
+|---|---|---|---|---|
+| sel[8], or none set | 8 | branches 0 to 7 and the termination (256) | 7 to 0 | dout[7:0] |
+| sel[7] | 7 | 0 to 6 (128) | 6 to 0 | dout[7:1] |
+| sel[6] | 6 | 0 to 5 (64) | 5 to 0 | dout[7:2] |
+| sel[5] | 5 | 0 to 4 (32) | 4 to 0 | dout[7:3] |
+| sel[4] | 4 | 0 to 4 (32) | 4 to 1 | dout[7:4] |
+| sel[3] | 3 | 0 to 4 (32) | 4 to 2 | dout[7:5] |
+
+The bit of branch k goes to dout[k + 8 - max(N, 5)], and the lower bits of dout are 0.
+
 ## Files
 
 | folder | content |
