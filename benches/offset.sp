@@ -115,9 +115,9 @@ xcore vin vref vcm vdda 0 rst cmp_clk
 * the output's load: one logic input
 Cq q 0 2f
 
-* The smallest top is now the 32-unit array. A run at reltol 1e-4 against the one chosen here is
-* recorded in doc/offset_bench.rst: every figure moved by less than one search step.
-.option reltol=1e-4
+* The top floats on as little as the 32-unit array. At reltol 1e-4 one ff_hot sample moved by three
+* search steps against 1e-5, while 3e-5 gave the same figures as 1e-5 (doc/offset_bench.rst).
+.option reltol=3e-5
 
 .control
 set noaskquit

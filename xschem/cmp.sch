@@ -12,10 +12,11 @@ C {devices/iopin.sym} -400 -1240 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p6 lab=vss}
 T {M3 cuts the tail as soon as either flag rises, so the pair never reaches strong inversion.} -40 -1590 0 0 0.3 0.3 {}
 T {The SR latch uses NOR gates because the flags are active high.} -40 -1560 0 0 0.3 0.3 {}
-T {M13 and M14 return the charge the pair draws from the floating top plate on the clock edge.} -40 -1530 0 0 0.3 0.3 {}
+T {M13 puts back on the floating top the charge that its pair draws on the clock edge. inn needs none, because it is driven through 1 kohm.} -40 -1530 0 0 0.3 0.3 {}
 T {M5 takes its gate from inn (vcm), so the tail current follows the corner without a bias circuit.} -40 -1500 0 0 0.3 0.3 {}
+T {M37 holds the tail at vcm in reset, so every compare starts from the same tail voltage however long the comparator idled.} -40 -1470 0 0 0.3 0.3 {}
 T {input pair} -40 -710 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M1 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=M1 W=12 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,8 +24,8 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=drain_p}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=vss}
-T {WL 8 um2, sigma 1.8 mV} -60 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -600 0 0 {name=M2 W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {WL 12 um2 for the offset sigma} -60 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -600 0 0 {name=M2 W=12 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -32,7 +33,7 @@ C {devices/lab_pin.sym} 380 -630 0 1 {name=l5 lab=drain_n}
 C {devices/lab_pin.sym} 340 -600 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 380 -570 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 380 -600 0 1 {name=l8 lab=vss}
-T {weak inversion at 0.6 uA} 300 -550 0 0 0.2 0.2 {}
+T {weak inversion at 0.4 uA} 300 -550 0 0 0.2 0.2 {}
 T {tail} -40 -410 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,7 +53,7 @@ C {devices/lab_pin.sym} 340 -300 0 0 {name=l14 lab=clk_buf}
 C {devices/lab_pin.sym} 380 -270 0 1 {name=l15 lab=tail_limit}
 C {devices/lab_pin.sym} 380 -300 0 1 {name=l16 lab=vss}
 T {clocked foot} 300 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -300 0 0 {name=M5 W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 -300 0 0 {name=M5 W=0.42 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,7 +61,16 @@ C {devices/lab_pin.sym} 740 -330 0 1 {name=l17 lab=tail_limit}
 C {devices/lab_pin.sym} 700 -300 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 740 -270 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 740 -300 0 1 {name=l20 lab=vss}
-T {1.2 uA from vcm} 660 -250 0 0 0.2 0.2 {}
+T {0.9 uA from vcm} 660 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -300 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1100 -330 0 1 {name=l145 lab=tail}
+C {devices/lab_pin.sym} 1060 -300 0 0 {name=l146 lab=clk_b}
+C {devices/lab_pin.sym} 1100 -270 0 1 {name=l147 lab=inn}
+C {devices/lab_pin.sym} 1100 -300 0 1 {name=l148 lab=vss}
+T {tail to vcm in reset} 1020 -250 0 0 0.2 0.2 {}
 T {latch} -40 -1260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1150 0 0 {name=M8 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +107,7 @@ C {devices/lab_pin.sym} 380 -930 0 1 {name=l33 lab=out_n}
 C {devices/lab_pin.sym} 340 -900 0 0 {name=l34 lab=out_p}
 C {devices/lab_pin.sym} 380 -870 0 1 {name=l35 lab=drain_n}
 C {devices/lab_pin.sym} 380 -900 0 1 {name=l36 lab=vss}
-T {offset divided by 23} 300 -850 0 0 0.2 0.2 {}
+T {WL 1 um2 floor} 300 -850 0 0 0.2 0.2 {}
 T {precharge} 860 -1260 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -1150 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,26 +137,17 @@ C {devices/lab_pin.sym} 920 -870 0 1 {name=l47 lab=drain_p}
 C {devices/lab_pin.sym} 920 -900 0 1 {name=l48 lab=vdda}
 T {equalises pair drains} 840 -850 0 0 0.2 0.2 {}
 T {neutralisation} 860 -710 0 0 0.5 0.5 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M13 W=3.2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 -600 0 0 {name=M13 W=6.4 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 -630 0 1 {name=l49 lab=clk_buf}
-C {devices/lab_pin.sym} 880 -600 0 0 {name=l50 lab=inp}
-C {devices/lab_pin.sym} 920 -570 0 1 {name=l51 lab=clk_buf}
+C {devices/lab_pin.sym} 920 -630 0 1 {name=l49 lab=inp}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l50 lab=clk_buf}
+C {devices/lab_pin.sym} 920 -570 0 1 {name=l51 lab=inp}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l52 lab=vss}
-T {cancels pair kick} 840 -550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 -600 0 0 {name=M14 W=3.2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 -630 0 1 {name=l53 lab=clk_buf}
-C {devices/lab_pin.sym} 1240 -600 0 0 {name=l54 lab=inn}
-C {devices/lab_pin.sym} 1280 -570 0 1 {name=l55 lab=clk_buf}
-C {devices/lab_pin.sym} 1280 -600 0 1 {name=l56 lab=vss}
-T {cancels inn kick via 1 kohm} 1200 -550 0 0 0.2 0.2 {}
+T {sized on the 5-bit trip in the core} 840 -550 0 0 0.2 0.2 {}
 T {clock buffer} 1760 -1260 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -1150 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1150 0 0 {name=M16 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,8 +155,8 @@ C {devices/lab_pin.sym} 1820 -1180 0 1 {name=l57 lab=vdda}
 C {devices/lab_pin.sym} 1780 -1150 0 0 {name=l58 lab=clk}
 C {devices/lab_pin.sym} 1820 -1120 0 1 {name=l59 lab=clk_b}
 C {devices/lab_pin.sym} 1820 -1150 0 1 {name=l60 lab=vdda}
-T {minimum} 1740 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -900 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {long: slow input edges} 1740 -1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -900 0 0 {name=M15 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -163,7 +164,7 @@ C {devices/lab_pin.sym} 1820 -930 0 1 {name=l61 lab=clk_b}
 C {devices/lab_pin.sym} 1780 -900 0 0 {name=l62 lab=clk}
 C {devices/lab_pin.sym} 1820 -870 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1820 -900 0 1 {name=l64 lab=vss}
-T {minimum} 1740 -850 0 0 0.2 0.2 {}
+T {long: slow input edges} 1740 -850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 -1150 0 0 {name=M18 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

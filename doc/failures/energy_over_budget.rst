@@ -12,3 +12,11 @@ and its two neutralisation dummies take 50 fJ of every decision.
 Fix: none needed for the specification, since the whole converter measures 0.695 uW at 8 bits and 21.6 %
 at 3 bits (power bench, tt, CI run of 119b875). The budgets stand for the next pass on the driver, whose 41
 transistors are also the largest share of every simulation.
+
+The second comparator takes about 141 fJ a decision at tt (127 fJ when its output latch holds,
+156 fJ when it flips; 115 fJ at ss_cold, 199 fJ at ff_hot; comparator bench). Its input pair grew
+from 8 to 12 um wide for the offset sigma and its neutraliser doubled, which took back the 23 fJ
+saved on the clock buffer. The rest (latch gates at their 1 um2 floor, drains, clock buffer 38 fJ,
+flags 15 fJ, output latch 28 fJ) leaves no cheap 20 fJ, so the budget stays missed by about
+0.01 uW at 8 bits and no row depends on it.
+
