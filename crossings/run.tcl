@@ -28,7 +28,7 @@ proc start {bench corner} {
     global config out running
     set log [file join $out $bench.$corner.log]
     set command [list signoff sim $config $bench --corner $corner --out $out/$bench.$corner]
-    set pipe [open "|$command >& $log" r]
+    set pipe [open [list | sh -c {"$@" > "$0" 2>&1; echo $?} $log {*}$command]]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list finish $pipe $bench $corner $log]
     incr running
@@ -36,12 +36,15 @@ proc start {bench corner} {
 
 proc finish {pipe bench corner log} {
     global running results done
-    read $pipe
+    append ::codes($pipe) [read $pipe]
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
+    close $pipe
+    set code [string trim $::codes($pipe)]
+    unset ::codes($pipe)
     set status ok
-    if {[catch {close $pipe}]} {
-        set status "exit non-zero"
+    if {$code ne "0"} {
+        set status "exit $code"
     }
     set stream [open $log]
     set text [read $stream]
@@ -51,6 +54,10 @@ proc finish {pipe bench corner log} {
     regexp -line "^$bench $corner: (.*)\$" $text -> figures
     if {$figures eq ""} {
         set status "no figures"
+    }
+    # and each row's verdict
+    foreach {line verdict} [regexp -all -inline -line {^row (.*)$} $text] {
+        append figures "\n    row $verdict"
     }
     lappend results [list $bench $corner $status $figures]
     incr running -1

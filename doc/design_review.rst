@@ -117,6 +117,51 @@ is as of the last CI run named in the README.
      - dc bench: full-scale vin steps both ways at k0 + 0.75 us, inside top_plate_in_rails
      - fixed: in the rail margin
 
+   * - R11
+     - Comparator kick at 3 bits: in a nominal 3-bit frame at tt the top moved -9 mV within 20 ns
+       of the comparator clock while the pair's channel formed and drew about 2 fC from the
+       8-unit top; 3-bit offset mean 11.1 mV at tt and 13.0 at ff_hot, worst 20.1.
+     - breaks the offset row
+     - modes below 5 bits convert on the 32-unit 5-bit array (the lower branches stay with the
+       termination), which divides every fixed charge on the top by four; neutraliser on the top
+       plate, tail held at vcm in reset.
+     - offset bench, 30 samples at tt, ss_cold and ff_hot, vos3_mv, vos5_mv and vos8_mv printed;
+       nominal offsets per mode and corner in the README
+     - @R11@
+   * - R12
+     - Offset search near the trip: the last step always lands within 0.39 mV of the trip, and
+       with 300 ns to decide 4 of 90 samples stopped without a figure.
+     - breaks the offset row
+     - regeneration time constant at most 20 ns and 0.4 mV decided in 100 ns at ss_cold; the
+       bench compares in the logic's 0.5 us window; a step with no latch change is a tie, while
+       both ends must still decide oppositely and the clock-low copy must still fail.
+     - comparator bench (comparator_decision, comparator_regeneration); offset bench with every
+       sample measured; known-answer runs
+     - @R12@
+   * - R13
+     - CI time: 163 CPU-minutes measured (offset 80 to 115 s a sample, dc 250 s a corner), before
+       the layout and the schematic configuration were added.
+     - breaks the CI aim
+     - slice driver at its device and energy budget; the offset bench measures the 3- and 5-bit
+       trip once; reltol chosen for the 32-unit top; configurations run side by side.
+     - CI wall time, CPU-minutes and each bench's time in the README
+     - @R13@
+   * - R14
+     - The offset budget's arithmetic: 1.3 fC on 0.54 pF is 2.4 mV, not 2 mV, and the first cut
+       left about 2.4 fC.
+     - risks the offset row
+     - net charge left on the top at the decision at most 1.1 fC at every corner.
+     - comparator bench, project row comparator_kick (the trip times the top's capacitance)
+     - @R14@
+   * - R15
+     - 3-bit power on the 32-unit floor: with the first slice driver (about 0.024 uW a slice) the
+       3-bit ratio comes to about 34 %.
+     - risks power_ratio_3bit
+     - slice driver at most 0.012 uW a slice; the power bench prints each slice's share and the
+       comparator's.
+     - power bench at tt with its shares; driver bench
+     - @R15@
+
 Considered and not taken: a held reference node beside the top plate for the comparator, to make
 feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion
 at 0.1 nA, far more than the top plate, so the comparator stays referred to vcm and the charge is

@@ -48,17 +48,18 @@ foreach name {cdac cdac_wired} {
 
 # The configurations and the offset known-answer runs go on side by side, so that no core idles
 # while one of them finishes its last runs.
-# Each run writes to its own log, so that none stalls on a full pipe while another is read.
+# Each run writes to its own log, so that none stalls on a full pipe while another is read; the
+# pipe carries only the exit code.
 proc start {log args} {
-    return [list [open "|$args >& $log"] $log]
+    return [list [open [list | sh -c {"$@" > "$0" 2>&1; echo $?} $log {*}$args]] $log]
 }
 
-# Output of a started run, and whether it exited 0.
+# Output of a started run, and its exit code.
 proc finish {run} {
     lassign $run pipe log
-    read $pipe
-    set code 0
-    if {[catch {close $pipe}]} {
+    set code [string trim [read $pipe]]
+    close $pipe
+    if {![string is integer -strict $code]} {
         set code 1
     }
     set stream [open $log]

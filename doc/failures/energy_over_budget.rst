@@ -20,3 +20,12 @@ saved on the clock buffer. The rest (latch gates at their 1 um2 floor, drains, c
 flags 15 fJ, output latch 28 fJ) leaves no cheap 20 fJ, so the budget stays missed by about
 0.01 uW at 8 bits and no row depends on it.
 
+The second slice driver (23 devices against 41) draws 0.0134 to 0.0663 uW a slice at 8 bits in the
+converter at tt (power bench on the extracted array; 0.276 uW for the nine), against the budget of
+0.012 uW, which stands as the project row slice_power, unmet on its first attempt. The drawn array
+puts about 4 fF of wiring and coupling on every switch-gate net of a slice, and that load alone
+costs about 190 fJ a frame for a one-slice branch. A near-ideal driver on the same load needs 196
+fJ for one slice (scratch run at tt), and ours is about 15 % above that. The way down is less
+gate-net capacitance in the next layout pass and a smaller gnd-switch gate (its 0.42/2.5 NMOS is
+most of the schematic load). power_ratio_3bit is 29.5 % with this driver.
+
