@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 STIMULI := build/dc_stimulus.spice build/power_stimulus.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl stimuli cdac layout plot test tcltests known-answer signoff clean
+.PHONY: all netlists rtl stimuli cdac layout plot crossings test clean
 .DELETE_ON_ERROR:
 
 all: netlists cdac rtl stimuli layout
@@ -58,3 +58,7 @@ test: all
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+crossings: all
+	tclsh crossings/run.tcl

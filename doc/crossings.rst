@@ -1,0 +1,111 @@
+Crossings
+=========
+
+The locked corners pair slow transistors with the cold end, the low supply and high passives, and
+fast transistors with the hot end, the high supply and low passives. Before the corners count as
+closed we ran each block's shortest bench once at four crossings of the specification's ranges,
+outside CI, with ``make crossings`` (``crossings/run.tcl`` on ``crossings/crossings.toml``, which
+is the torbit configuration with these corners added):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - ss_0c_1v7
+     - ss
+     - 1.7 V
+     - 0 C
+     - typical
+   * - ff_70c_1v7
+     - ff
+     - 1.7 V
+     - 70 C
+     - typical
+   * - ss_passives_low
+     - ss
+     - 1.7 V
+     - 0 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.9 V
+     - 70 C
+     - high
+
+The benches were the comparator bench (kick, decision and regeneration on the 5-bit array of
+schematic slices), the driver bench (one-slice and eight-slice drivers over two 8-bit frames),
+the droop bench (core with the extracted array) and the dc bench (whole converter with its logic,
+extracted array). The run was made on 2026-12-24 with the circuits of commit a146a20.
+Every row held at every crossing, so no block was mended and no crossing row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_0c_1v7
+     - ff_70c_1v7
+     - ss_passives_low
+     - ff_passives_high
+   * - comparator kick, net (fC)
+     - 0.36
+     - 0.31
+     - 0.24
+     - 0.32
+   * - comparator decision, 0.4 mV (ns)
+     - 77.4
+     - 40.2
+     - 77.4
+     - 27.2
+   * - regeneration time constant (ns)
+     - 1.50
+     - 1.20
+     - 1.50
+     - 0.80
+   * - comparator energy (fJ a decision)
+     - 115
+     - 148
+     - 116
+     - 202
+   * - break-before-make gap (ns)
+     - 1.54
+     - 0.96
+     - 1.54
+     - 0.79
+   * - sampling TGs open after reset (ns)
+     - 13.1
+     - 10.1
+     - 13.1
+     - 7.8
+   * - slice driver energy, mean of nine (fJ a frame)
+     - 292
+     - 440
+     - 292
+     - 615
+   * - droop (8-bit LSB)
+     - 0.045
+     - 0.052
+     - 0.051
+     - 0.046
+   * - dc codes after offset removal (LSB)
+     - 1
+     - 1
+     - 0
+     - 1
+   * - top plate to the nearer rail (mV)
+     - 378.7
+     - 365.5
+     - 390.9
+     - 487.7
+   * - codes after a mode drop (LSB)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The dc error sits at the 1 LSB limit at three of the four crossings, as it does at the locked
+corners with this comparator and the extracted array. The offset row was not run at the
+crossings.
