@@ -28,7 +28,7 @@ is as of the last CI run named in the README.
        and the worst printed.
      - offset bench, 30 samples at each of tt, ss_cold and ff_hot; per-mode figures
        vos3_mv, vos5_mv, vos8_mv
-     - open: offset row unmet, 20.1 mV worst
+     - fixed with R11: worst 9.57 mV over 90 samples
    * - R2
      - Tracking: the sampling current runs through the source, the sampling TG, the array, the
        top TG, the reset switch and the vcm source in series, so half a microsecond of tracking
@@ -64,7 +64,7 @@ is as of the last CI run named in the README.
      - low-threshold switches, the vref PMOS in an n-well on vref, vref and gnd switches of
        matched strength, break-before-make in the slice driver.
      - dc bench rail margin over the whole transient at ss_cold
-     - fixed: 394 mV margin at ss_cold
+     - fixed: 367 mV margin at ss_cold
    * - R6
      - en falling mid-frame grounded the bottoms while the top floated, and took it below 0 V.
      - breaks the rails requirement
@@ -78,7 +78,7 @@ is as of the last CI run named in the README.
      - branches 0 to 3 and the termination on single unit slices; nothing but leakage that does
        not scale with mode; power averaged over whole input cycles.
      - power bench, with vdda, vref and vcm shares for each mode
-     - fixed: 21.6 % at 3 bits
+     - fixed: 29.5 % at 3 bits on the 32-unit floor (see R15)
    * - R8
      - SNDR: a systematic offset clips the full-scale sine (2 mV gives 48.4 dB, 5.2 mV 46.0 dB).
      - risks model_sndr
@@ -90,13 +90,13 @@ is as of the last CI run named in the README.
      - risks the CI aim
      - faults aimed at short rows; bench CPU times recorded in the README.
      - README, CI wall time
-     - open: CI over its 30-minute aim
+     - fixed: see R13
    * - R10
      - Counts and corners: the array is 255 + 1 = 256 units, and budgets must be taken at their
        binding corner (cap high at ss_cold for tracking, cap low at ff_hot for droop).
      - minor
      - 256 units; corners carry the MIM corner (ss_cold cap high, ff_hot cap low).
-     - spice/cdac.tcl checks that it wrote 256 units; LVS will count them once drawn
+     - spice/cdac.tcl and layout/cdac.tcl each check 256 units; LVS of the drawn array matches
      - fixed
    * - C1
      - A branch dropped by a fall in resolution keeps its bottom at vref and both plates float;
@@ -107,14 +107,15 @@ is as of the last CI run named in the README.
        gnd and its top TG and rst closed, and is cut off at both plates at k0.
      - dc bench: an 8-to-7-bit change after an input above 0.45 V, with its own figure
        dc.drop_err_lsb in the project's row mode_drop_codes
-     - fixed: 0 LSB at every corner
+     - fixed: at most 1 LSB (1 at ff_hot on the extracted array)
    * - C2
      - An input step between the sampling instant and the opening of the sampling TGs pushes
        the floating top plate past the rails (about 1.74 V or -0.04 V at ss_cold).
      - breaks the rails requirement
-     - the sampling TGs open about 5 ns after rst (a delay in the slice driver), not half a
-       microsecond later.
-     - dc bench: full-scale vin steps both ways at k0 + 0.75 us, inside top_plate_in_rails
+     - the sampling TGs open shortly after rst (a weak pull-up in the slice driver, 7.8 to
+       13 ns later over the corners), not half a microsecond later.
+     - dc bench: full-scale vin steps both ways at k0 + 0.75 us, inside top_plate_in_rails;
+       driver bench, project row sampling_after_reset
      - fixed: in the rail margin
 
    * - R11
@@ -127,7 +128,7 @@ is as of the last CI run named in the README.
        plate, tail held at vcm in reset.
      - offset bench, 30 samples at tt, ss_cold and ff_hot, vos3_mv, vos5_mv and vos8_mv printed;
        nominal offsets per mode and corner in the README
-     - @R11@
+     - fixed: offset met at every corner, worst 9.57 mV (ff_hot); nominal 3- and 5-bit offset on the extracted array -3.7 mV at tt and -6.4 mV at ff_hot, over the 3 mV budget
    * - R12
      - Offset search near the trip: the last step always lands within 0.39 mV of the trip, and
        with 300 ns to decide 4 of 90 samples stopped without a figure.
@@ -137,7 +138,7 @@ is as of the last CI run named in the README.
        both ends must still decide oppositely and the clock-low copy must still fail.
      - comparator bench (comparator_decision, comparator_regeneration); offset bench with every
        sample measured; known-answer runs
-     - @R12@
+     - fixed: all 90 samples measured, no tie; 0.4 mV decided in 77.4 ns at ss_cold, time constant 1.5 ns
    * - R13
      - CI time: 163 CPU-minutes measured (offset 80 to 115 s a sample, dc 250 s a corner), before
        the layout and the schematic configuration were added.
@@ -145,14 +146,14 @@ is as of the last CI run named in the README.
      - slice driver at its device and energy budget; the offset bench measures the 3- and 5-bit
        trip once; reltol chosen for the 32-unit top; configurations run side by side.
      - CI wall time, CPU-minutes and each bench's time in the README
-     - @R13@
+     - fixed: 118 CPU-minutes and 18 minutes of wall time on 8 cores
    * - R14
      - The offset budget's arithmetic: 1.3 fC on 0.54 pF is 2.4 mV, not 2 mV, and the first cut
        left about 2.4 fC.
      - risks the offset row
      - net charge left on the top at the decision at most 1.1 fC at every corner.
      - comparator bench, project row comparator_kick (the trip times the top's capacitance)
-     - @R14@
+     - fixed: 0.69 fC worst (ff_hot)
    * - R15
      - 3-bit power on the 32-unit floor: with the first slice driver (about 0.024 uW a slice) the
        3-bit ratio comes to about 34 %.
@@ -160,7 +161,7 @@ is as of the last CI run named in the README.
      - slice driver at most 0.012 uW a slice; the power bench prints each slice's share and the
        comparator's.
      - power bench at tt with its shares; driver bench
-     - @R15@
+     - open: 29.5 % at 3 bits, but the slice driver draws 0.013 to 0.066 uW a slice against 0.012 (slice_power pending)
 
 Considered and not taken: a held reference node beside the top plate for the comparator, to make
 feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion

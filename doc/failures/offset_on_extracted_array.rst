@@ -3,8 +3,9 @@ Systematic 5-bit offset grew on the extracted array
 
 With the second comparator, the nominal 3- and 5-bit offset on the schematic array was 0.26 mV at
 tt, 0.99 mV at ss_cold and -0.84 mV at ff_hot. On the extracted array the same comparator gives
--3.3, -1.0 and -5.7 mV (nominal runs of the offset bench's deck without mismatch), over the 3 mV
-that the budget allows at tt and ff_hot. The offset row is still met (worst 10.4 mV at ff_hot).
+-3.7, -0.6 and -6.4 mV (the offset bench's deck from the CI run of 71e5ed5 with mismatch off), over
+the 3 mV that the budget allows at tt and ff_hot. The offset row is still met (worst 9.57 mV at
+ff_hot).
 
 Cause: the comparator's clock-edge kick and its neutraliser's charge are fast, and the comparator
 decides while they are still sharing through the top TGs. The drawn top carries about 155 fF of

@@ -25,26 +25,29 @@ rails without a negative supply.
 
 ## Results
 
-All figures are from the schematic (every block as transistors, the array with estimated wire
-loads), made by one run of `.ci/run` in a clean clone of commit 119b875 on 2026-12-24 (8 cores,
-`signoff run signoff/torbit.toml`), whose circuits, benches and tests are those of this commit; nothing is drawn or extracted yet, and no model exists yet.
-That CI run ended `4 passed, 0 failed` with SIGNOFF OPEN and took 61 minutes of wall time, over its 30-minute aim, mostly in the offset
-bench's 90 mismatch runs.
+The figures below come from one run of `.ci/run` in a clean clone of commit 71e5ed5 on
+2026-12-24 (8 cores), whose circuits, benches and tests are those of this commit; later commits
+add a pending row, the crossings record and documents. Every torbit row simulates the extracted
+array (capacitance-only extraction of `layout/cdac.tcl`) with the slice drivers and comparator as
+schematics; `signoff/schematic.toml` holds the dc row on the schematic array with its estimated
+wire loads, and `signoff/cdac.toml` the drawn array alone. The model, the logic bench and the flow
+are not built yet.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| dc_codes | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | schematic, dc bench | met |
-| dc_codes_typical | <= 1 LSB at tt | 0 LSB | schematic, dc bench | met |
-| top_plate_in_rails | >= 0 mV | 394.4 mV (ss_cold); 445.4 tt, 498.1 ff_hot | schematic, dc bench | met |
-| offset | <= 12 mV, 30 samples at each corner | tt worst 17.4 mV, 12 of 29 samples over 12; ss_cold worst 14.6 mV, 3 of 27 samples over 12; ff_hot worst 20.1 mV, 17 of 30 samples over 12 | schematic, offset bench | unmet, pending |
-| droop | <= 0.25 LSB at ff_hot | 0.050 LSB | schematic, droop bench | met |
-| power_8bit | <= 1.5 uW at tt | 0.695 uW | schematic, power bench | met |
-| power_ratio_3bit | <= 40 % at tt | 21.6 % (0.150 uW at 3 bits) | schematic, power bench | met |
+| dc_codes | <= 1 LSB at every corner | 1 LSB at tt, ss_cold and ff_hot | extracted array, dc bench | met |
+| dc_codes (schematic) | <= 1 LSB at every corner | 2 LSB at tt, 0 at ss_cold, 1 at ff_hot | schematic array, dc bench | unmet, pending |
+| dc_codes_typical | <= 1 LSB at tt | 1 LSB | extracted array, dc bench | met |
+| top_plate_in_rails | >= 0 mV | 367.4 mV (ss_cold); 448.7 tt, 498.4 ff_hot | extracted array, dc bench | met |
+| offset | <= 12 mV, 30 samples at each corner | worst 6.45 mV at tt, 3.71 at ss_cold, 9.57 at ff_hot; no sample tied | extracted array, offset bench | met |
+| droop | <= 0.25 LSB at ff_hot | 0.062 LSB in the core; 0.042 LSB on the array alone (cdac) | extracted array, droop benches | met |
+| power_8bit | <= 1.5 uW at tt | 0.859 uW | extracted array, power bench | met |
+| power_ratio_3bit | <= 40 % at tt | 29.5 % (0.254 uW at 3 bits) | extracted array, power bench | met |
 | model_dnl | <= 0.5 LSB | not built | model | pending |
 | model_inl | <= 0.75 LSB | not built | model | pending |
 | model_monotonic | 0 reversals | not built | model | pending |
 | model_sndr | >= 46 dB | not built | model | pending |
-| model_agreement | <= 1 LSB | not built | model against schematic | pending |
+| model_agreement | <= 1 LSB | not built | model against transistors | pending |
 | model_sndr_stretch | >= 48 dB (stretch) | not built | model | printed only |
 | model_dnl_stretch | <= 0.3 LSB (stretch) | not built | model | printed only |
 | logic_bench | 0 failures | not built | logic bench | pending |
@@ -53,16 +56,64 @@ bench's 90 mismatch runs.
 | flow_setup | >= 0 ns | not built | OpenROAD flow | pending |
 | flow_hold | >= 0 ns | not built | OpenROAD flow | pending |
 | flow_derate | >= 5 % | not built | OpenROAD flow | pending |
-| mode_drop_codes (project row) | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | schematic, dc bench | met |
+| cdac DRC, LVS | 0 errors, match | 0 errors (KLayout and Magic), 390 devices and 61 ports match | extracted array | met |
 
-The offset bench also prints each mode's offset (vos3_mv, vos5_mv, vos8_mv): the 3-bit mode is the
-worst, with about 10 mV of systematic offset from reset feedthrough and comparator kick on its
-0.2 pF array. Four of the 90 offset samples stopped without a figure: one search step landed so
-near the trip that neither latch input rose within the bench's 300 ns compare, and the bench fails
-rather than guess. The power bench prints the shares: at 8 bits vdda 0.347, vref 0.325 and vcm 0.023 uW; at 3 bits 0.139, 0.011 and 0.001 uW.
+Project rows:
 
-Bench CPU in that run, each ngspice run on one core while eight ran at once: dc 814 to 866 s a
-corner, offset 255 s a sample, power 206 s, droop 133 s.
+| row | limit | figure | source | status |
+|---|---|---|---|---|
+| mode_drop_codes | <= 1 LSB at every corner | 1 LSB at ff_hot, 0 at tt and ss_cold | extracted array, dc bench | met |
+| droop_schematic | <= 0.25 LSB at ff_hot | 0.074 LSB | schematic array, droop bench | met |
+| comparator_kick | <= 1.1 fC | 0.69 fC (ff_hot) | comparator bench on the schematic 5-bit array | met |
+| comparator_decision | <= 100 ns for 0.4 mV | 77.4 ns (ss_cold) | comparator bench | met |
+| comparator_regeneration | <= 20 ns | 1.50 ns (ss_cold) | comparator bench | met |
+| driver_break_before_make | >= 0 ns | 0.79 ns (ff_hot) | driver bench, extracted array | met |
+| sampling_after_reset | >= 0 ns | 7.8 ns (ff_hot) | driver bench, extracted array | met |
+| slice_power | <= 0.012 uW a slice at tt | 0.013 to 0.066 uW | extracted array, power bench | unmet, pending |
+
+Offset per mode without mismatch (the offset bench's deck from that run with mismatch off, extracted
+array, one search each; the 3-bit trial is the 5-bit one on the 32-unit floor):
+
+| mode | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 3 bits | -3.71 mV | -0.59 mV | -6.45 mV |
+| 5 bits | -3.71 mV | -0.59 mV | -6.45 mV |
+| 8 bits | -0.20 mV | 0.20 mV | -0.98 mV |
+
+Over the 30 samples of that run the 5-bit offset had a mean of -3.11 mV at tt, 0.08 at ss_cold
+and -6.25 at ff_hot (sigma 1.99, 1.85 and 2.14 mV), and the 8-bit offset 0.09, 0.78 and -0.55 mV
+(sigma 1.46, 1.48, 1.54), so the systematic part dominates at ff_hot; `doc/failures/offset_on_extracted_array.rst` gives its cause. The power
+bench prints each share: at 8 bits the nine slice drivers draw 0.276 uW in all (0.013 to 0.066 uW
+each, branch 7 the largest) and the comparator 0.106 uW; at 3 bits the six slices in use draw
+0.013 to 0.025 uW each, the cut-off ones under 0.001 uW, and the comparator 0.039 uW.
+
+Each block's shortest bench also ran once at four crossings of the specification's ranges, outside
+CI (`make crossings`); every row held, and `doc/crossings.rst` records the figures.
+
+### CI time
+
+That run took 1053 s of wall time on 8 cores and 118.3 CPU-minutes (the CPU time of every process
+that the test runner waited for, user and system, as the kernel counts it). The three
+configurations and the offset known-answer runs go side by side. The time of each ngspice run,
+from its deck to its log's last line, summed by bench:
+
+| configuration | bench | runs | minutes | seconds a run |
+|---|---|---|---|---|
+| torbit | offset | 90 | 99.6 | 66 |
+| torbit | dc | 3 | 12.2 | 244 |
+| schematic | dc | 3 | 9.8 | 196 |
+| torbit | comparator | 3 | 1.4 | 29 |
+| torbit | power | 1 | 1.2 | 73 |
+| schematic | droop | 1 | 1.1 | 66 |
+| torbit | droop | 1 | 0.8 | 47 |
+| cdac | droop | 1 | 0.6 | 33 |
+| torbit | driver | 3 | 0.2 | 5 |
+
+More runs went at once than there are cores for most of the run, so these wall-clock sums (127
+minutes in all) exceed the CPU count; the fault and known-answer copies are not in the table.
+
+Torbit has no feedback amplifier and no self-biased block (the analog circuits are switches,
+drivers and a clocked comparator), so no stability or start-up bench applies.
 
 ## Sign-off
 
@@ -77,14 +128,17 @@ apt-get install -y tcl tcllib make rsync patch
 make
 ```
 
-`make` builds the xschem netlists into `build/xschem`, the array netlist from its generator and the
-logic for co-simulation. The test command is `make test`: it runs the Tcl unit tests, checks that the
-committed array netlist is what its generator writes, runs the offset bench's known-answer cases,
-then `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with
-`N passed, N failed`. `.ci/run` installs the packages and calls it.
+`make` builds the xschem netlists into `build/xschem`, the array netlists from their generator, the
+drawn array with Magic into `build/layout` and the logic for co-simulation. The test command is
+`make test`: it runs the Tcl unit tests, checks that the committed array netlists are what their
+generator writes, then runs `signoff run` on every configuration in `signoff/` side by side with
+the offset bench's known-answer cases, prints each bench's run time, `signoff/pending` and the CPU
+time, and ends with `N passed, N failed`. `.ci/run` installs the packages and calls it.
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
+outside CI, and `make plot` redraws `doc/layout.png`.
 
-The EDA tools (ngspice 45 with d_cosim, Icarus Verilog, xschem) and the SKY130 kit under `PDK_ROOT`
-come with the machine.
+The EDA tools (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout) and the SKY130 kit
+under `PDK_ROOT` come with the machine.
 
 ## Pins
 
@@ -125,10 +179,12 @@ The bit of branch k goes to dout[k + 8 - max(N, 5)], and the lower bits of dout 
 | folder | content |
 |---|---|
 | `xschem/` | leaf cells: `sw_slice`, `sw_rst`, `drv`, `cmp` |
-| `spice/` | `cdac.spice` (typed out by `cdac.tcl`), estimated wire loads, `core.spice`, `torbit.spice` |
+| `spice/` | `cdac.spice` and `cdac_wired.spice` (typed out by `cdac.tcl`), estimated wire loads, `core.spice`, `torbit.spice` |
+| `layout/` | `cdac.tcl`, the Magic script of the drawn array and its switch row; `plot.py` for its picture |
 | `rtl/` | `sar_ctrl.sv` |
-| `benches/` | ngspice decks `dc`, `offset`, `droop`, `power` and the input tables of dc and power |
-| `scripts/` | bench stimulus generator and the dc code measurement |
-| `signoff/` | `torbit.toml`, the locked limits and the open items |
+| `benches/` | ngspice decks `dc`, `offset`, `droop`, `droop_array`, `power`, `comparator`, `driver` and the input tables of dc and power |
+| `crossings/` | the crossings configuration and its runner |
+| `scripts/` | bench stimulus generator, the dc code measurement and the bench time summary |
+| `signoff/` | `torbit.toml`, `schematic.toml`, `cdac.toml`, the locked limits and the open items |
 | `tests/` | unit tests, the offset known-answer test, planted faults in `faults/`, test inputs in `cases/` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, offset bench, crossings, design failure notes in `failures/`, layout plot |
