@@ -92,10 +92,15 @@ CI (`make crossings`); every row held, and `doc/crossings.rst` records the figur
 
 ### CI time
 
-That run took 1053 s of wall time on 8 cores and 118.3 CPU-minutes (the CPU time of every process
-that the test runner waited for, user and system, as the kernel counts it). The three
-configurations and the offset known-answer runs go side by side. The time of each ngspice run,
-from its deck to its log's last line, summed by bench:
+That run ended `6 passed, 1 failed`: the schematic configuration's dc row (2 LSB at tt) was not
+yet on the pending list. With that row listed, `.ci/run` in a clean clone of 27f9ff5 (the same
+circuits and benches) ended `7 passed, 0 failed`, with SIGNOFF PASS on cdac and SIGNOFF OPEN on
+schematic and torbit, and gave the same figures. The two runs took 1053 and 1117 s of wall time on
+8 cores and 118.3 and 124.9 CPU-minutes (the CPU time of every process that the test runner waited
+for, user and system, as the kernel counts it), so the second run was over the 120 CPU-minute
+budget; `signoff/pending` lists it. The three
+configurations and the offset known-answer runs go side by side. The time of each ngspice run in the first
+run, from its deck to its log's last line, summed by bench:
 
 | configuration | bench | runs | minutes | seconds a run |
 |---|---|---|---|---|
