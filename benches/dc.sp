@@ -43,6 +43,10 @@ Cdout1 dout1 0 2f
 Cdout0 dout0 0 2f
 Cdone done 0 2f
 
+* At the default reltol the comparator decided 1.1 to 1.7 mV inputs the wrong way in 8-bit frames:
+* the Newton tolerance on its 1.4 V drain nodes is then about 1.4 mV (doc/failures/schematic_dc_codes.rst).
+.option reltol=1e-4 klu
+
 .tran 100n {stimulus_end}
 
 * top plate against the rails over the whole run

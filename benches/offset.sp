@@ -5,8 +5,6 @@
 .param vddd=1.8 vcm=0.9 vref=0.9
 .param mc_mm_switch=1
 
-* vin offsets from the ideal MSB trip (vref/2) in each frame, moved by alterparam
-.param x5=0 x8=0
 
 * Frame timing as the logic gives it, from the start of tracking: sampling instant at 1 us, MSB
 * trial at 1.5 us, comparator clock high from 2 to 2.5 us and q read as it falls. The 5-bit frame
@@ -18,7 +16,7 @@
 .csparam f8={f8}
 .csparam t_clock={t_clock}
 .csparam t_read={t_read}
-.csparam t_end={f8+t_read+0.1u}
+.csparam t_end={f8+t_read+edge}
 .csparam supply={vdd}
 
 * supplies
@@ -29,8 +27,14 @@ Vref vref_drive 0 {vref}
 Rref vref_drive vref 1k
 Vcm vcm_drive 0 {vcm}
 Rcm vcm_drive vcm 1k
-Vvin vin_drive 0 PWL(0 {vref/2+x5} {f8-0.2u} {vref/2+x5} {f8-0.2u+edge} {vref/2+x8})
 Rvin vin_drive vin 10k
+
+* vin: the ideal MSB trip (vref/2) plus each frame's own shift from it, set with alter between
+* runs, so the circuit and its mismatch draw are parsed once
+Vshift5 shift5 0 0
+Vshift8 shift8 0 0
+Vframe8 frame8 0 PWL(0 0 {f8-0.2u} 0 {f8-0.2u+edge} 1)
+Bvin vin_drive 0 V = {vref/2} + v(shift5) * (1 - v(frame8)) + v(shift8) * v(frame8)
 
 * reset: parked, then closed while each frame tracks
 Vrst rst_drive 0 PWL(0 {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
@@ -117,7 +121,7 @@ Cq q 0 2f
 
 * The top floats on as little as the 32-unit array. At reltol 1e-4 one ff_hot sample moved by three
 * search steps against 1e-5, while 3e-5 gave the same figures as 1e-5 (doc/offset_bench.rst).
-.option reltol=3e-5
+.option reltol=3e-5 klu
 
 .control
 set noaskquit
@@ -142,9 +146,8 @@ while step lt 8
       let x$m = (lo$m + hi$m) / 2
     end
     let x = x$m
-    alterparam x$m = $&x
+    alter vshift$m dc = $&x
   end
-  reset
   tran 50n $&t_end
 
   * one mismatch-bearing quantity, which must not move within a sample

@@ -8,6 +8,10 @@ tracking, the MSB trial 0.5 us after the sampling instant, and the comparator cl
 switch for switch (branch 4 on vref, branches 0 to 3 and the termination on gnd, the same 32 units
 sampled), so one search gives both figures and the bench prints vos3_mv equal to vos5_mv.
 
+The input is vref/2 plus a shift for each frame, and the shifts are two sources that the search
+sets with alter between runs. The deck is parsed once, so every step of a sample sees the same
+mismatch draw, which the bench checks on one device parameter at every step.
+
 Both ends of the +-50 mV interval are simulated first and must decide oppositely. Eight steps
 follow, so each search ends on a 0.39 mV step. A step counts as a decision when exactly one of the
 comparator's latch inputs rose while its clock was high and q agrees with it. A step where neither
@@ -53,3 +57,13 @@ At 1e-4 the 5-bit figure of ff_hot sample 1 moved by three search steps, so the 
 50 s at 1e-4 and 75 s at 1e-5, each on one core with six to eight runs going at once. An earlier
 check with the first comparator on the schematic array found the default of 1e-3 far off: two tt
 samples moved by up to 7 mV, and one gave a tie at every step.
+
+Run time
+--------
+
+A run makes ten transients of 5.85 us, and nearly all of its time goes into the few hundred ns after
+each of the ten edges of the phases (about 1380 time points a transient, 70 % of the time in device
+evaluation). The KLU solver took about 17 % off the analysis with the same time points and figures.
+Raising trtol to 50 saved a third of the time but moved tt sample 22 from -3.71 to +0.20 mV at
+5 bits, so it is not used. Scratch runs of the decks that ``signoff sim`` wrote for this commit,
+one core each.
