@@ -331,6 +331,7 @@ let value = 1e15 * energy_toggle
 echo energy_toggle_fj = $&value
 let value = 1e15 * energy_hold
 echo energy_hold_fj = $&value
+rusage time
 quit 0
 .endc
 

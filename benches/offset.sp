@@ -233,6 +233,7 @@ if abs(vos8) gt worst
   let worst = abs(vos8)
 end
 echo vos_mv = $&worst
+rusage time
 quit 0
 .endc
 

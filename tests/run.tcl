@@ -86,8 +86,9 @@ dict for {config run} $runs {
 lassign [finish $known_answer] code output
 outcome "offset bench known answer" [expr {$code == 0}]
 
-puts "\nSimulation time by bench:"
-run tclsh scripts/bench_times.tcl
+puts "\nSimulation CPU time by bench:"
+lassign [run tclsh scripts/bench_times.tcl] code output
+outcome "simulation CPU time read from every run" [expr {$code == 0}]
 
 puts "\nOpen items (signoff/pending):"
 set stream [open signoff/pending]
