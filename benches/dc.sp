@@ -45,7 +45,7 @@ Cdone done 0 2f
 
 * At the default reltol the comparator decided 1.1 to 1.7 mV inputs the wrong way in 8-bit frames:
 * the Newton tolerance on its 1.4 V drain nodes is then about 1.4 mV (doc/failures/schematic_dc_codes.rst).
-.option reltol=1e-4 klu
+.option reltol=2e-4 klu
 
 .tran 100n {stimulus_end}
 

@@ -147,6 +147,7 @@ echo "p8_rest_uw = $&rest8"
 echo "p3_rest_uw = $&rest3"
 
 * One run is all: a batch deck with a control section would otherwise be run again.
+rusage time
 quit
 .endc
 

@@ -24,7 +24,7 @@ proc copy_with {name patch} {
 # Offset figures of every run: {seed {vos3_mv v vos5_mv v vos8_mv v} ...}; the sim's exit code.
 proc offsets {folder} {
     set code 0
-    if {[catch {exec signoff sim signoff/torbit.toml offset --corner tt --samples 2 --out build/signoff/ka \
+    if {[catch {exec signoff sim signoff/torbit.toml offset --corner tt --samples 2 -j 2 --out build/signoff/ka \
             << "" 2>@1} output]} {
         set code 1
     }

@@ -71,8 +71,11 @@ proc finish {run} {
 
 set known_answer [start build/known_answer.log tclsh tests/offset_known_answer.tcl]
 set runs {}
+# Side by side on eight cores: torbit has the offset bench's 90 runs, the others a few runs each,
+# and more runs than cores at once cost CPU time in cache and switching.
 foreach config $argv {
-    dict set runs $config [start build/[file rootname [file tail $config]].log signoff run $config]
+    set cores [expr {[file tail $config] eq "torbit.toml" ? 6 : 1}]
+    dict set runs $config [start build/[file rootname [file tail $config]].log signoff run -j $cores $config]
 }
 
 # sign-off, whole, on each configuration

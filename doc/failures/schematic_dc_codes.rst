@@ -16,6 +16,8 @@ decided 1.1 mV the right way. The dc deck ran at ngspice's default reltol of 1e-
 Newton stop with about 1.4 mV of error on the comparator's 1.4 V drain nodes, the same size as
 the input being decided.
 
-Fix: the dc deck runs at reltol 1e-4 with the KLU solver. The same tt deck then decided all 17
-trials within 2.5 mV of vcm correctly, with the top within 3 uV of its value in the failing run,
-at 231 s of CPU against 114 s (scratch runs of the CI deck of 27f9ff5, before and after).
+Fix: the dc deck runs at reltol 2e-4 with the KLU solver. At 1e-4 and at 2e-4 the same tt deck
+decided all 17 trials within 2.5 mV of vcm correctly, with the top within 3 uV of its value in the
+failing run. The analysis took 233 s of CPU at 1e-4 and 184 s at 2e-4, against 114 s at the default
+(scratch runs of the CI deck of 27f9ff5, one at a time on a shared machine), so the bench keeps a
+tolerance about four times below the smallest input that it decides.
