@@ -161,6 +161,7 @@ while run_index lt last
   alterparam step = $&x
   reset
   tran 1n $&t_end
+  rusage time
 
   * one mismatch-bearing quantity, which must not move within a sample
   let mm = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[delvto]
@@ -331,7 +332,6 @@ let value = 1e15 * energy_toggle
 echo energy_toggle_fj = $&value
 let value = 1e15 * energy_hold
 echo energy_hold_fj = $&value
-rusage time
 quit 0
 .endc
 

@@ -5,11 +5,11 @@
 .param vddd=1.8 vcm=0.9 vref=0.9
 .param mc_mm_switch=1
 
-
 * Frame timing as the logic gives it, from the start of tracking: sampling instant at 1 us, MSB
 * trial at 1.5 us, comparator clock high from 2 to 2.5 us and q read as it falls. The 5-bit frame
-* comes first, so branches 5 to 7 rejoin through the 8-bit frame's tracking.
-.param f5=0.5u f8=3.25u
+* comes first, so branches 5 to 7 rejoin through the 8-bit frame's tracking. The run starts in the
+* 5-bit frame's tracking, whose settled state is the operating point, with branches 5 to 7 cut off.
+.param f5=0 f8=2.75u
 .param edge=5n
 .param t_trial=1.5u t_clock=2u t_read=2.5u
 .csparam f5={f5}
@@ -36,7 +36,7 @@ Vshift8 shift8 0 0
 Vframe8 frame8 0 PWL(0 0 {f8-0.2u} 0 {f8-0.2u+edge} 1)
 Bvin vin_drive 0 V = {vref/2} + v(shift5) * (1 - v(frame8)) + v(shift8) * v(frame8)
 
-* reset: parked, then closed while each frame tracks
+* reset: closed while each frame tracks
 Vrst rst_drive 0 PWL(0 {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
 + {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
 
@@ -47,11 +47,10 @@ Vclk cmp_clk_drive 0 PWL(0 0
 
 * top TGs: branches 0 to 4 always in; 5 to 7 cut off in the 5-bit frame
 Vtop_array top_array_drive 0 {vddd}
-Vtop_high top_high_drive 0 PWL(0 {vddd} {f5} {vddd} {f5+edge} 0 {f8} 0 {f8+edge} {vddd})
+Vtop_high top_high_drive 0 PWL(0 0 {f8} 0 {f8+edge} {vddd})
 
 * sampling TGs: closed while tracking in the frames that use the branch
-Vsmp_array smp_array_drive 0 PWL(0 0
-+ {f5} 0 {f5+edge} {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
+Vsmp_array smp_array_drive 0 PWL(0 {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
 + {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
 Vsmp_high smp_high_drive 0 PWL(0 0
 + {f8} 0 {f8+edge} {vddd} {f8+1u} {vddd} {f8+1u+edge} 0)
@@ -61,15 +60,15 @@ Vup4 up4_drive 0 PWL(0 0 {f5+t_trial} 0 {f5+t_trial+edge} {vddd} {f8} {vddd} {f8
 Vup7 up7_drive 0 PWL(0 0 {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
 Vup_off up_off_drive 0 0
 
-* gnd switches: parked at first, then the trial's others
-Vdn_low dn_low_drive 0 PWL(0 {vddd} {f5} {vddd} {f5+edge} 0
+* gnd switches: the trial's others
+Vdn_low dn_low_drive 0 PWL(0 0
 + {f5+t_trial} 0 {f5+t_trial+edge} {vddd} {f8} {vddd} {f8+edge} 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
-Vdn4 dn4_drive 0 PWL(0 {vddd} {f5} {vddd} {f5+edge} 0
+Vdn4 dn4_drive 0 PWL(0 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
-Vdn_high dn_high_drive 0 PWL(0 {vddd} {f5} {vddd} {f5+edge} 0
+Vdn_high dn_high_drive 0 PWL(0 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
-Vdn7 dn7_drive 0 PWL(0 {vddd} {f5} {vddd} {f5+edge} 0)
+Vdn7 dn7_drive 0 0
 
 * logic inputs of the core, 100 ohm each
 Rrst rst_drive rst 100

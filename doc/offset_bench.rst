@@ -61,9 +61,11 @@ samples moved by up to 7 mV, and one gave a tie at every step.
 Run time
 --------
 
-A run makes ten transients of 5.85 us, and nearly all of its time goes into the few hundred ns after
+A run makes ten transients of 5.26 us, and nearly all of its time goes into the few hundred ns after
 each of the ten edges of the phases (about 1380 time points a transient, 70 % of the time in device
-evaluation). The KLU solver took about 17 % off the analysis with the same time points and figures.
+evaluation). The KLU solver took about 17 % off the analysis with the same time points and figures, and
+starting the run in the 5-bit frame's tracking (its operating point) rather than from a parked
+array removed one of the edges, about 18 % of a run, with the same figures on two tt samples.
 Raising trtol to 50 saved a third of the time but moved tt sample 22 from -3.71 to +0.20 mV at
 5 bits, so it is not used. Scratch runs of the decks that ``signoff sim`` wrote for this commit,
 one core each.

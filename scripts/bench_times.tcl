@@ -1,8 +1,9 @@
 # CPU time of every simulation that the sign-off runs left in build/signoff, summed by bench.
 #
 # tclsh scripts/bench_times.tcl ?folder?
-# A run's time is the analysis CPU time that ngspice prints at its end (the kit's model parse,
-# about a second a run, is not in it). A run whose log lacks the line fails the report.
+# A run's time is the analysis CPU time that ngspice prints, summed over the log because a deck
+# that resets its circuit prints it after every analysis (the kit's model parse, about a second
+# a run, is not in it). A run whose log has no such line fails the report.
 
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff"}]
 set runs {}
@@ -17,7 +18,13 @@ foreach deck [glob -nocomplain -types f $folder/*/spec/*/*/run.sp] {
     if {[file exists $log]} {
         set stream [open $log]
         foreach line [split [read $stream] \n] {
-            regexp {^Total analysis time \(seconds\) = (\S+)$} $line -> seconds
+            if {[regexp {^Total analysis time \(seconds\) = (\S+)$} $line -> value]} {
+                if {![string is double -strict $value]} {
+                    set seconds ""
+                    break
+                }
+                set seconds [expr {($seconds eq "" ? 0 : $seconds) + $value}]
+            }
         }
         close $stream
     }
