@@ -29,3 +29,15 @@ fJ for one slice (scratch run at tt), and ours is about 15 % above that. The way
 gate-net capacitance in the next layout pass and a smaller gnd-switch gate (its 0.42/2.5 NMOS is
 most of the schematic load). power_ratio_3bit is 29.5 % with this driver.
 
+
+The third slice driver (16 devices) and a gnd switch of 0.42/1.5 rather than 0.42/2.5 bring the
+one-slice branches to 0.0128 to 0.0163 uW and the termination to 0.0094 uW; branches 5, 6 and 7 draw
+0.0269, 0.0443 and 0.0579 uW (power bench at tt, extracted array, scratch run of this change;
+0.818 uW at 8 bits and 26.6 % at 3 bits). This is the second recorded attempt at slice_power. From
+the extracted gate-net wiring (3.8 to 4.2 fF a net a slice) and the gate charge counted per frame,
+the floor of any driver on today's layout is about 0.0088 uW for a one-slice branch, 0.0175 for
+branch 5, 0.0351 for branch 6 and 0.0500 for branch 7, so the three branches that drive several
+slices can't reach 0.012 uW until the layout's per-slice gate wiring comes down. A thick-oxide gnd
+switch (0.42/1, about 1 fF of gate) gave the best balance and about 0.0114 to 0.0143 uW on the
+single slices in a scratch run, but needs 0.9 um rather than 0.5 um between the vref and gnd
+devices of the slice row for the thick-to-thin spacing rule, so it is left for the third attempt.
