@@ -284,7 +284,7 @@ device mtp pfet_01v8_lvt 0.42 0.35 1
 device msn nfet_01v8 0.6 0.15 1
 device msp pfet_01v8_lvt 2 0.35 0
 device mr pfet_01v8_lvt 1 0.35 0
-device mg nfet_01v8 0.42 1.5 0
+device mg nfet_01v8 0.42 2.5 0
 
 # reset switch: PMOS in row A, NMOS in row B
 device mb1p pfet_01v8 0.42 0.15 1

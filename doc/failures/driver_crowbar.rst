@@ -9,3 +9,5 @@ most of the edge.
 
 Fix: dn_b stays fast (a 0.42/0.7 thick NMOS), and the gnd make waits on a thick PMOS gated by the
 logic's up input, a threshold delay with no slow internal node.
+
+This was met in the second slice-power attempt, which did not land (doc/failures/driver_offset.rst).

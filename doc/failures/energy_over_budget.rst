@@ -30,14 +30,16 @@ gate-net capacitance in the next layout pass and a smaller gnd-switch gate (its 
 most of the schematic load). power_ratio_3bit is 29.5 % with this driver.
 
 
-The third slice driver (16 devices) and a gnd switch of 0.42/1.5 rather than 0.42/2.5 bring the
-one-slice branches to 0.0128 to 0.0163 uW and the termination to 0.0094 uW; branches 5, 6 and 7 draw
-0.0269, 0.0443 and 0.0579 uW (power bench at tt, extracted array, scratch run of this change;
-0.818 uW at 8 bits and 26.6 % at 3 bits). This is the second recorded attempt at slice_power. From
-the extracted gate-net wiring (3.8 to 4.2 fF a net a slice) and the gate charge counted per frame,
-the floor of any driver on today's layout is about 0.0088 uW for a one-slice branch, 0.0175 for
-branch 5, 0.0351 for branch 6 and 0.0500 for branch 7, so the three branches that drive several
-slices can't reach 0.012 uW until the layout's per-slice gate wiring comes down. A thick-oxide gnd
-switch (0.42/1, about 1 fF of gate) gave the best balance and about 0.0114 to 0.0143 uW on the
-single slices in a scratch run, but needs 0.9 um rather than 0.5 um between the vref and gnd
-devices of the slice row for the thick-to-thin spacing rule, so it is left for the third attempt.
+A third slice driver (16 devices) with a gnd switch of 0.42/1.5 rather than 0.42/2.5 was the second
+recorded attempt at slice_power. In the CI run of f330acd it brought the one-slice branches to
+0.0128 to 0.0163 uW and the termination to 0.0094 uW, with 0.0269, 0.0443 and 0.0579 uW on branches
+5, 6 and 7 (0.818 uW at 8 bits, 26.6 % at 3 bits), and CI's CPU time fell from 109.5 to 77.0
+minutes. The same run missed the offset row, 13.87 mV at ff_hot sample 23 against 12 mV, and the
+nominal 5-bit offset moved to -4.49, -0.98 and -7.62 mV at tt, ss_cold and ff_hot, so that driver
+was taken back out (doc/failures/driver_offset.rst). From the extracted gate-net wiring (3.8 to 4.2
+fF a net a slice) and the gate charge counted per frame, the floor of any driver on today's layout
+is about 0.0088 uW for a one-slice branch, 0.0175 for branch 5, 0.0351 for branch 6 and 0.0500 for
+branch 7, so the branches that drive several slices can't reach 0.012 uW until the layout's
+per-slice gate wiring comes down. A thick-oxide gnd switch (0.42/1, about 1 fF of gate) gave about
+0.0114 to 0.0143 uW on the single slices in a scratch run, but needs 0.9 um rather than 0.5 um
+between the vref and gnd devices of the slice row for the thick-to-thin spacing rule.

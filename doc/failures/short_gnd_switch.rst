@@ -11,7 +11,8 @@ Identical drivers can't hold the light branches back against the MSB, because ev
 with its branch's load, so the driver's timing alone did not balance it (about ten variants gave at
 best 0.33 V low with 0.26 V high at ss_cold).
 
-Fix: the gnd switch is 0.42/1.5 (16.8 kohm at ss_cold, near the vref PMOS's 17.4 kohm), so both
-sides are limited by the switch's RC, and the driver makes each side strongly once the other has
-broken. The top then stays between 0.328 and 1.323 V at ss_cold and 0.505 and 1.412 V at ff_hot
-(dc bench, scratch runs of this change).
+Fix, in that attempt: the gnd switch was 0.42/1.5 (16.8 kohm at ss_cold, near the vref PMOS's
+17.4 kohm), so both sides were limited by the switch's RC, and the driver made each side strongly
+once the other had broken. The top then stayed between 0.328 and 1.323 V at ss_cold and 0.505 and
+1.412 V at ff_hot (dc bench, CI run of f330acd). The attempt did not land, because the offset row
+failed with it (doc/failures/driver_offset.rst).

@@ -7,3 +7,5 @@ for a 0.42/0.15 device, which would have been most of the driver's power at the 
 Cause: the kit's short-channel PMOS leakage rises steeply with width at L = 0.15 um.
 
 Fix: that PMOS (MUP) has L = 0.25 um, which leaks 26 pA at ff_hot.
+
+This was met in the second slice-power attempt, which did not land (doc/failures/driver_offset.rst).
