@@ -44,7 +44,7 @@ is as of the last CI run named in the README.
        the edge of the interval and passes; redrawn mismatch between steps measures no sample.
      - false pass of the offset row
      - both ends simulated first and must decide oppositely; a decision counts only when the
-       comparator wrote its SR latch in that frame; vin moved with alterparam; one
+       comparator wrote its SR latch in that frame; vin shifted by sources set with alter; one
        mismatch-bearing quantity (the input device's threshold shift) checked at every step.
      - known-answer run (20 mV in series with vin moves the offset by 20 +- 0.5 mV in each mode)
        and a copy with the comparator clock held low, which must fail; both in ``make test``
@@ -146,14 +146,18 @@ is as of the last CI run named in the README.
      - slice driver at its device and energy budget; the offset bench measures the 3- and 5-bit
        trip once; reltol chosen for the 32-unit top; configurations run side by side.
      - CI wall time, CPU-minutes and each bench's time in the README
-     - fixed: 118 CPU-minutes and 18 minutes of wall time on 8 cores
+     - fixed: 109.5 CPU-minutes and 20 minutes of wall time on 8 cores (CI run of f04894a),
+       with the offset bench at 54 s a sample; the slice driver's share is still open (R15)
    * - R14
      - The offset budget's arithmetic: 1.3 fC on 0.54 pF is 2.4 mV, not 2 mV, and the first cut
        left about 2.4 fC.
      - risks the offset row
      - net charge left on the top at the decision at most 1.1 fC at every corner.
-     - comparator bench, project row comparator_kick (the trip times the top's capacitance)
-     - fixed: 0.69 fC worst (ff_hot)
+     - comparator bench, project row comparator_kick (the trip times the top's capacitance);
+       nominal offset bench runs for the charge in the core
+     - open: the comparator's own kick is 0.69 fC worst (ff_hot), but the net charge at the
+       decision in the core, kick plus the array's feedthrough, is about 2.4, 0.4 and 3.9 fC at
+       tt, ss_cold and ff_hot (top_charge in signoff/pending)
    * - R15
      - 3-bit power on the 32-unit floor: with the first slice driver (about 0.024 uW a slice) the
        3-bit ratio comes to about 34 %.
@@ -161,7 +165,9 @@ is as of the last CI run named in the README.
      - slice driver at most 0.012 uW a slice; the power bench prints each slice's share and the
        comparator's.
      - power bench at tt with its shares; driver bench
-     - open: 29.5 % at 3 bits, but the slice driver draws 0.013 to 0.066 uW a slice against 0.012 (slice_power pending)
+     - open: 29.5 % at 3 bits, but the slice driver draws 0.013 to 0.066 uW a slice against 0.012
+       after two attempts; the second (0.009 to 0.058 uW) missed the offset row and did not land
+       (slice_power pending)
 
 Considered and not taken: a held reference node beside the top plate for the comparator, to make
 feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion

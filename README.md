@@ -25,9 +25,9 @@ rails without a negative supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 71e5ed5 on
+The figures below come from one run of `.ci/run` in a clean clone of commit f04894a on
 2026-12-24 (8 cores), whose circuits, benches and tests are those of this commit; later commits
-add a pending row, the crossings record and documents. Every torbit row simulates the extracted
+change only documents and `signoff/pending`. Every torbit row simulates the extracted
 array (capacitance-only extraction of `layout/cdac.tcl`) with the slice drivers and comparator as
 schematics; `signoff/schematic.toml` holds the dc row on the schematic array with its estimated
 wire loads, and `signoff/cdac.toml` the drawn array alone. The model, the logic bench and the flow
@@ -35,10 +35,10 @@ are not built yet.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| dc_codes | <= 1 LSB at every corner | 1 LSB at tt, ss_cold and ff_hot | extracted array, dc bench | met |
-| dc_codes (schematic) | <= 1 LSB at every corner | 2 LSB at tt, 0 at ss_cold, 1 at ff_hot | schematic array, dc bench | unmet, pending |
-| dc_codes_typical | <= 1 LSB at tt | 1 LSB | extracted array, dc bench | met |
-| top_plate_in_rails | >= 0 mV | 367.4 mV (ss_cold); 448.7 tt, 498.4 ff_hot | extracted array, dc bench | met |
+| dc_codes | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | extracted array, dc bench | met |
+| dc_codes (schematic) | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | schematic array, dc bench | met |
+| dc_codes_typical | <= 1 LSB at tt | 0 LSB | extracted array, dc bench | met |
+| top_plate_in_rails | >= 0 mV | 367.3 mV (ss_cold); 447.9 tt, 496.9 ff_hot | extracted array, dc bench | met |
 | offset | <= 12 mV, 30 samples at each corner | worst 6.45 mV at tt, 3.71 at ss_cold, 9.57 at ff_hot; no sample tied | extracted array, offset bench | met |
 | droop | <= 0.25 LSB at ff_hot | 0.062 LSB in the core; 0.042 LSB on the array alone (cdac) | extracted array, droop benches | met |
 | power_8bit | <= 1.5 uW at tt | 0.859 uW | extracted array, power bench | met |
@@ -62,14 +62,14 @@ Project rows:
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
-| mode_drop_codes | <= 1 LSB at every corner | 1 LSB at ff_hot, 0 at tt and ss_cold | extracted array, dc bench | met |
+| mode_drop_codes | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | extracted array, dc bench | met |
 | droop_schematic | <= 0.25 LSB at ff_hot | 0.074 LSB | schematic array, droop bench | met |
 | comparator_kick | <= 1.1 fC | 0.69 fC (ff_hot) | comparator bench on the schematic 5-bit array | met |
 | comparator_decision | <= 100 ns for 0.4 mV | 77.4 ns (ss_cold) | comparator bench | met |
 | comparator_regeneration | <= 20 ns | 1.50 ns (ss_cold) | comparator bench | met |
 | driver_break_before_make | >= 0 ns | 0.79 ns (ff_hot) | driver bench, extracted array | met |
 | sampling_after_reset | >= 0 ns | 7.8 ns (ff_hot) | driver bench, extracted array | met |
-| slice_power | <= 0.012 uW a slice at tt | 0.013 to 0.066 uW | extracted array, power bench | unmet, pending |
+| slice_power | <= 0.012 uW a slice at tt | 0.013 to 0.066 uW | extracted array, power bench | unmet after two attempts, pending |
 
 Offset per mode without mismatch (the offset bench's deck from that run with mismatch off, extracted
 array, one search each; the 3-bit trial is the 5-bit one on the 32-unit floor):
@@ -80,9 +80,9 @@ array, one search each; the 3-bit trial is the 5-bit one on the 32-unit floor):
 | 5 bits | -3.71 mV | -0.59 mV | -6.45 mV |
 | 8 bits | -0.20 mV | 0.20 mV | -0.98 mV |
 
-Over the 30 samples of that run the 5-bit offset had a mean of -3.11 mV at tt, 0.08 at ss_cold
-and -6.25 at ff_hot (sigma 1.99, 1.85 and 2.14 mV), and the 8-bit offset 0.09, 0.78 and -0.55 mV
-(sigma 1.46, 1.48, 1.54), so the systematic part dominates at ff_hot; `doc/failures/offset_on_extracted_array.rst` gives its cause. The power
+Over the 30 samples of that run the 5-bit offset had a mean of -3.12 mV at tt, 0.08 at ss_cold
+and -6.21 at ff_hot (sigma 2.01, 1.85 and 2.16 mV), and the 8-bit offset 0.07, 0.78 and -0.55 mV
+(sigma 1.47, 1.48, 1.54), so the systematic part dominates at ff_hot; `doc/failures/offset_on_extracted_array.rst` gives its cause. The power
 bench prints each share: at 8 bits the nine slice drivers draw 0.276 uW in all (0.013 to 0.066 uW
 each, branch 7 the largest) and the comparator 0.106 uW; at 3 bits the six slices in use draw
 0.013 to 0.025 uW each, the cut-off ones under 0.001 uW, and the comparator 0.039 uW.
@@ -92,30 +92,30 @@ CI (`make crossings`); every row held, and `doc/crossings.rst` records the figur
 
 ### CI time
 
-That run ended `6 passed, 1 failed`: the schematic configuration's dc row (2 LSB at tt) was not
-yet on the pending list. With that row listed, `.ci/run` in a clean clone of 27f9ff5 (the same
-circuits and benches) ended `7 passed, 0 failed`, with SIGNOFF PASS on cdac and SIGNOFF OPEN on
-schematic and torbit, and gave the same figures. The two runs took 1053 and 1117 s of wall time on
-8 cores and 118.3 and 124.9 CPU-minutes (the CPU time of every process that the test runner waited
-for, user and system, as the kernel counts it), so the second run was over the 120 CPU-minute
-budget; `signoff/pending` lists it. The three
-configurations and the offset known-answer runs go side by side. The time of each ngspice run in the first
-run, from its deck to its log's last line, summed by bench:
+The run of f04894a ended `8 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
+OPEN on torbit. It took 1215 s of wall time on 8 cores and 109.5 CPU-minutes (the CPU time of every
+process that the test runner waited for, user and system, as the kernel counts it), within the 120
+CPU-minute budget. torbit runs on six cores and the other two configurations on one each, beside the
+offset bench's known-answer runs. Each ngspice run prints its analysis CPU time, and
+`scripts/bench_times.tcl` sums it by bench (the kit's model parse, about a second a run, and the
+fault and known-answer copies are not in the table):
 
-| configuration | bench | runs | minutes | seconds a run |
+| configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
-| torbit | offset | 90 | 99.6 | 66 |
-| torbit | dc | 3 | 12.2 | 244 |
-| schematic | dc | 3 | 9.8 | 196 |
-| torbit | comparator | 3 | 1.4 | 29 |
-| torbit | power | 1 | 1.2 | 73 |
-| schematic | droop | 1 | 1.1 | 66 |
-| torbit | droop | 1 | 0.8 | 47 |
-| cdac | droop | 1 | 0.6 | 33 |
-| torbit | driver | 3 | 0.2 | 5 |
+| torbit | offset | 90 | 80.7 | 54 |
+| torbit | dc | 3 | 12.6 | 252 |
+| schematic | dc | 3 | 10.6 | 211 |
+| torbit | power | 1 | 1.1 | 66 |
+| torbit | comparator | 3 | 1.0 | 20 |
+| schematic | droop | 1 | 0.6 | 38 |
+| torbit | droop | 1 | 0.6 | 35 |
+| cdac | droop | 1 | 0.5 | 28 |
+| torbit | driver | 3 | 0.2 | 3 |
 
-More runs went at once than there are cores for most of the run, so these wall-clock sums (127
-minutes in all) exceed the CPU count; the fault and known-answer copies are not in the table.
+The dc bench runs at reltol 2e-4, because at the default the comparator decided 1 to 2 mV inputs
+the wrong way (`doc/failures/schematic_dc_codes.rst`), and the offset bench at 3e-5
+(`doc/offset_bench.rst`). A run of f330acd with a lighter slice driver took 77.0 CPU-minutes but
+missed the offset row, so that driver was taken out (`doc/failures/driver_offset.rst`).
 
 Torbit has no feedback amplifier and no self-biased block (the analog circuits are switches,
 drivers and a clocked comparator), so no stability or start-up bench applies.
@@ -137,7 +137,7 @@ make
 drawn array with Magic into `build/layout` and the logic for co-simulation. The test command is
 `make test`: it runs the Tcl unit tests, checks that the committed array netlists are what their
 generator writes, then runs `signoff run` on every configuration in `signoff/` side by side with
-the offset bench's known-answer cases, prints each bench's run time, `signoff/pending` and the CPU
+the offset bench's known-answer cases, prints each bench's CPU time, `signoff/pending` and the CPU
 time, and ends with `N passed, N failed`. `.ci/run` installs the packages and calls it.
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
 outside CI, and `make plot` redraws `doc/layout.png`.
