@@ -39,7 +39,8 @@ is the torbit configuration with these corners added):
 The benches were the comparator bench (kick, decision and regeneration on the 5-bit array of
 schematic slices), the driver bench (one-slice and eight-slice drivers over two 8-bit frames),
 the droop bench (core with the extracted array) and the dc bench (whole converter with its logic,
-extracted array). The run was made on 2026-12-24 with the circuits of commit a146a20.
+extracted array). The run was made on 2026-12-24 with the circuits and benches of commit 601fdf8 (those of the CI
+run of f04894a).
 Every row held at every crossing, so no block was mended and no crossing row was added.
 
 .. list-table::
@@ -91,21 +92,21 @@ Every row held at every crossing, so no block was mended and no crossing row was
      - 0.051
      - 0.046
    * - dc codes after offset removal (LSB)
-     - 1
-     - 1
      - 0
-     - 1
+     - 0
+     - 0
+     - 0
    * - top plate to the nearer rail (mV)
-     - 378.7
-     - 365.5
-     - 390.9
-     - 487.7
+     - 378.6
+     - 364.3
+     - 391.0
+     - 486.7
    * - codes after a mode drop (LSB)
      - 0
      - 0
      - 0
      - 0
 
-The dc error sits at the 1 LSB limit at three of the four crossings, as it does at the locked
-corners with this comparator and the extracted array. The offset row was not run at the
-crossings.
+The dc error is 0 LSB at every crossing. An earlier run of these crossings, with the dc bench at
+ngspice's default tolerance, gave 1 LSB at three of them, which came from the solver
+(doc/failures/schematic_dc_codes.rst). The offset row was not run at the crossings.
