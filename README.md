@@ -112,6 +112,11 @@ fault and known-answer copies are not in the table):
 | cdac | droop | 1 | 0.5 | 28 |
 | torbit | driver | 3 | 0.2 | 3 |
 
+A second clean-clone run, of 601fdf8 with the same circuits, ended `8 passed, 0 failed` as well but
+took 121.3 CPU-minutes and 1426 s, because eight crossing runs shared the machine (its dc runs took
+419 s of CPU against 252), so the budget is met only on a machine that CI has to itself and stays
+on `signoff/pending`.
+
 The dc bench runs at reltol 2e-4, because at the default the comparator decided 1 to 2 mV inputs
 the wrong way (`doc/failures/schematic_dc_codes.rst`), and the offset bench at 3e-5
 (`doc/offset_bench.rst`). A run of f330acd with a lighter slice driver took 77.0 CPU-minutes but
