@@ -146,8 +146,9 @@ is as of the last CI run named in the README.
      - slice driver at its device and energy budget; the offset bench measures the 3- and 5-bit
        trip once; reltol chosen for the 32-unit top; configurations run side by side.
      - CI wall time, CPU-minutes and each bench's time in the README
-     - fixed: 109.5 CPU-minutes and 20 minutes of wall time on 8 cores (CI run of f04894a),
-       with the offset bench at 54 s a sample; the slice driver's share is still open (R15)
+     - open: 109.5 CPU-minutes and 20 minutes of wall time on 8 cores (CI run of f04894a), but
+       121.3 CPU-minutes in a second run of the same circuits on a loaded machine (601fdf8); the
+       slice driver's share is still open (R15)
    * - R14
      - The offset budget's arithmetic: 1.3 fC on 0.54 pF is 2.4 mV, not 2 mV, and the first cut
        left about 2.4 fC.
