@@ -8,7 +8,8 @@
 * Frame timing as the logic gives it, from the start of tracking: sampling instant at 1 us, MSB
 * trial at 1.5 us, comparator clock high from 2 to 2.5 us and q read as it falls. The 5-bit frame
 * comes first, so branches 5 to 7 rejoin through the 8-bit frame's tracking. The run starts in the
-* 5-bit frame's tracking, whose settled state is the operating point, with branches 5 to 7 cut off.
+* 5-bit frame's tracking, whose settled state is the operating point, with branches 5 to 7 cut off
+* at the top and their bottoms on gnd.
 .param f5=0 f8=2.75u
 .param edge=5n
 .param t_trial=1.5u t_clock=2u t_read=2.5u
@@ -60,15 +61,15 @@ Vup4 up4_drive 0 PWL(0 0 {f5+t_trial} 0 {f5+t_trial+edge} {vddd} {f8} {vddd} {f8
 Vup7 up7_drive 0 PWL(0 0 {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
 Vup_off up_off_drive 0 0
 
-* gnd switches: the trial's others
+* gnd switches: the trial's others, and the bottoms of the branches that the 5-bit frame drops
 Vdn_low dn_low_drive 0 PWL(0 0
 + {f5+t_trial} 0 {f5+t_trial+edge} {vddd} {f8} {vddd} {f8+edge} 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
 Vdn4 dn4_drive 0 PWL(0 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
-Vdn_high dn_high_drive 0 PWL(0 0
+Vdn_high dn_high_drive 0 PWL(0 {vddd} {f8} {vddd} {f8+edge} 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
-Vdn7 dn7_drive 0 0
+Vdn7 dn7_drive 0 PWL(0 {vddd} {f8} {vddd} {f8+edge} 0)
 
 * logic inputs of the core, 100 ohm each
 Rrst rst_drive rst 100

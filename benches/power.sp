@@ -78,10 +78,9 @@ Cdone done 0 2f
 save all
 foreach k 0 1 2 3 4 5 6 7 8
   save @m.xdut.xcore.xdrv{$k}.xmt1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdrv{$k}.xmt2p.msky130_fd_pr__pfet_01v8[id]
-  save @m.xdut.xcore.xdrv{$k}.xmu1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdrv{$k}.xmd0p.msky130_fd_pr__pfet_01v8[id]
-  save @m.xdut.xcore.xdrv{$k}.xmd1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdrv{$k}.xmg1p.msky130_fd_pr__pfet_g5v0d10v5[id]
-  save @m.xdut.xcore.xdrv{$k}.xmr1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdrv{$k}.xms1p.msky130_fd_pr__pfet_g5v0d10v5[id]
-  save @m.xdut.xcore.xdrv{$k}.xms4p.msky130_fd_pr__pfet_01v8[id]
+  save @m.xdut.xcore.xdrv{$k}.xmup.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xdrv{$k}.xmdbp.msky130_fd_pr__pfet_01v8[id]
+  save @m.xdut.xcore.xdrv{$k}.xmds.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xcore.xdrv{$k}.xmspp.msky130_fd_pr__pfet_g5v0d10v5[id]
+  save @m.xdut.xcore.xdrv{$k}.xmsnp.msky130_fd_pr__pfet_g5v0d10v5[id]
 end
 save @m.xdut.xcore.xcmp.xm8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xcmp.xm9.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xcore.xcmp.xm10.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcmp.xm11.msky130_fd_pr__pfet_01v8[id]
@@ -103,14 +102,12 @@ let rest3 = -all3 * uw
 foreach k 0 1 2 3 4 5 6 7 8
   let t1 = @m.xdut.xcore.xdrv{$k}.xmt1p.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.tg_p{$k}))
   let t2 = @m.xdut.xcore.xdrv{$k}.xmt2p.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.tg_n{$k}))
-  let t3 = @m.xdut.xcore.xdrv{$k}.xmu1p.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.up_p{$k}))
-  let t4 = @m.xdut.xcore.xdrv{$k}.xmd0p.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.xdrv{$k}.dn_b))
-  let t5 = @m.xdut.xcore.xdrv{$k}.xmd1p.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.xdrv{$k}.dn_mid))
-  let t6 = @m.xdut.xcore.xdrv{$k}.xmg1p.msky130_fd_pr__pfet_g5v0d10v5[id] * sgn_sd(v(vdda) - v(xdut.xcore.xdrv{$k}.dn_off))
-  let t7 = @m.xdut.xcore.xdrv{$k}.xmr1p.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.xdrv{$k}.up_on))
-  let t8 = @m.xdut.xcore.xdrv{$k}.xms1p.msky130_fd_pr__pfet_g5v0d10v5[id] * sgn_sd(v(vdda) - v(xdut.xcore.smp_p{$k}))
-  let t9 = @m.xdut.xcore.xdrv{$k}.xms4p.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.xdrv{$k}.smpn_mid))
-  let i_share = t1 + t2 + t3 + t4 + t5 + t6 + t7 + t8 + t9
+  let t3 = @m.xdut.xcore.xdrv{$k}.xmup.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.up_p{$k}))
+  let t4 = @m.xdut.xcore.xdrv{$k}.xmdbp.msky130_fd_pr__pfet_01v8[id] * sgn_sd(v(vdda) - v(xdut.xcore.xdrv{$k}.dn_b))
+  let t5 = @m.xdut.xcore.xdrv{$k}.xmds.msky130_fd_pr__pfet_g5v0d10v5[id] * sgn_sd(v(vdda) - v(xdut.xcore.xdrv{$k}.dn_mid))
+  let t6 = @m.xdut.xcore.xdrv{$k}.xmspp.msky130_fd_pr__pfet_g5v0d10v5[id] * sgn_sd(v(vdda) - v(xdut.xcore.smp_p{$k}))
+  let t7 = @m.xdut.xcore.xdrv{$k}.xmsnp.msky130_fd_pr__pfet_g5v0d10v5[id] * sgn_sd(v(vdda) - v(xdut.xcore.smp_n{$k}))
+  let i_share = t1 + t2 + t3 + t4 + t5 + t6 + t7
   meas tran share8 avg i_share from=$&p8_from to=$&p8_to
   meas tran share3 avg i_share from=$&p3_from to=$&p3_to
   let p8_share = share8 * uw
@@ -120,7 +117,7 @@ foreach k 0 1 2 3 4 5 6 7 8
   echo "p8_slice{$k}_uw = $&p8_share"
   echo "slice_uw = $&p8_share"
   echo "p3_slice{$k}_uw = $&p3_share"
-  unlet t1 t2 t3 t4 t5 t6 t7 t8 t9 i_share share8 share3 p8_share p3_share
+  unlet t1 t2 t3 t4 t5 t6 t7 i_share share8 share3 p8_share p3_share
 end
 
 * comparator

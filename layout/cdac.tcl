@@ -284,27 +284,30 @@ device mtp pfet_01v8_lvt 0.42 0.35 1
 device msn nfet_01v8 0.6 0.15 1
 device msp pfet_01v8_lvt 2 0.35 0
 device mr pfet_01v8_lvt 1 0.35 0
-device mg nfet_01v8 0.42 2.5 0
+device mg nfet_01v8 0.42 1.5 0
 
 # reset switch: PMOS in row A, NMOS in row B
 device mb1p pfet_01v8 0.42 0.15 1
 device mb2p pfet_01v8 0.84 0.15 1
 device mb3p pfet_01v8 1.68 0.15 1
 device mmp pfet_01v8_lvt 2.6 0.35 1
-device mdp pfet_01v8_lvt 1.4 0.35 1
+device mdp pfet_01v8_lvt 2.6 0.35 1
 device mb1n nfet_01v8 0.42 0.15 0
 device mb3n nfet_01v8 0.84 0.15 0
 device mmn nfet_01v8_lvt 4 0.15 0
-device mdn nfet_01v8_lvt 2 0.15 0
+device mdn nfet_01v8_lvt 2.4 0.15 0
 
 # Row-wide rails keep the same index in every cell: vss, vdda, vin, the gates in A; vss, vref, vin, the gates in B.
 set slice_rails {
     A {vss 0 vdda 1 vin 2 smp_n 3 tg_p 4 tg_n 5 bot 6}
     B {vss 0 vref 1 vin 2 smp_p 3 up_p 4 dn_n 5 bot 6}
 }
+# The top and vcm rails and their join columns sit next to the quiet supplies, apart from every
+# switching net: a vcm rail beside gate_p took 9 fC from its edge just as the switch opened and left
+# +1.8 mV on the top at tt (extracted array, nominal offset deck).
 set rst_rails {
-    A {vss 0 vdda 1 rst 2 buf1 3 buf2 4 buf3 5 gate_n 6 gate_p 7 vcm 8 top 9}
-    B {vss 0 vdda 1 rst 2 buf1 3 buf2 4 buf3 5 gate_n 6 gate_p 7 vcm 8 top 9}
+    A {vss 0 vdda 1 top 2 vcm 3 rst 4 buf1 5 buf2 6 buf3 7 gate_n 8 gate_p 9}
+    B {vss 0 vdda 1 top 2 vcm 3 rst 4 buf1 5 buf2 6 buf3 7 gate_n 8 gate_p 9}
 }
 set cell_height [expr {2 * ([rail_y A 9] + 0.6)}]
 set cell_rails [dict create slice {bot 1} rst {rst 1 buf1 1 buf2 1 buf3 1 gate_n 1 gate_p 1 vcm 1 top 1 vdda 1 vss 1}]
@@ -341,7 +344,7 @@ set rst_width [switch_cell rst {
         {mmn top vcm gate_n vss 0.5}
         {mdn top top gate_p vss 0.5}
     }
-} $rst_rails {} {vdda both rst both buf1 both buf2 both buf3 both gate_n both gate_p both vcm both top up} $cell_height]
+} $rst_rails {} {top up vcm both vdda both rst both buf1 both buf2 both buf3 both gate_n both gate_p both} $cell_height]
 
 # ---------------------------------------------------------------- array cells
 # unit: the MIM, its bottom plate run out to the right on metal3, its top plate to the left on metal4
@@ -594,10 +597,10 @@ set ports [list \
     top [list [lindex $top_bus_xs end] $top_bus_y] \
     vin [list $rail_left $vin_a] \
     vref [list $rail_left $vref_b] \
-    vcm [list [expr {$slices_end + $join_x(rst,vcm)}] [expr {$row_center + [rail_y A 8]}]] \
+    vcm [list [expr {$slices_end + $join_x(rst,vcm)}] [expr {$row_center + [rail_y A [dict get $rst_rails A vcm]]}]] \
     vdda [list $rail_left $vdda_a] \
     vss [list $rail_left $vss_a] \
-    rst [list [expr {$slices_end + $join_x(rst,rst)}] [expr {$row_center + [rail_y A 2]}]]]
+    rst [list [expr {$slices_end + $join_x(rst,rst)}] [expr {$row_center + [rail_y A [dict get $rst_rails A rst]]}]]]
 foreach gate {tg_n tg_p smp_n smp_p up_p dn_n} {
     foreach branch $branches {
         lappend ports $gate$branch [list [dict get $gate_x $gate$branch] [dict get $gate_y $gate$branch]]

@@ -12,9 +12,11 @@ T {pass gate matches one inverter delay,} 1180 -560 0 0 0.2 0.2 {}
 T {so both main gates switch together} 1180 -535 0 0 0.2 0.2 {}
 T {R_on 2.9k worst at ss_cold} -20 -150 0 0 0.2 0.2 {}
 T {over vcm +- 0.35 V} -20 -125 0 0 0.2 0.2 {}
-T {half of MMN} 580 -150 0 0 0.2 0.2 {}
-T {trimmed from half of MMP (1.3)} 880 -150 0 0 0.2 0.2 {}
-T {to null the charge over corners} 880 -125 0 0 0.2 0.2 {}
+T {0.6 of MMN, trimmed with MDP on the drawn array:} 580 -150 0 0 0.2 0.2 {}
+T {nominal 5-bit offset within 1.4 mV over corners} 580 -125 0 0 0.2 0.2 {}
+T {as large as MMP: it also takes back the charge} 880 -150 0 0 0.2 0.2 {}
+T {of the drawn gate wiring and the comparator} 880 -125 0 0 0.2 0.2 {}
+T {kick, most at ff_hot} 880 -100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -400 -570 0 0 {name=p2 lab=vcm}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=rst}
@@ -116,7 +118,7 @@ C {devices/lab_pin.sym} 320 30 0 1 {name=l45 lab=top}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l46 lab=gate_p}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l48 lab=vdda}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MDN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MDN W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,7 +126,7 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l49 lab=top}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l50 lab=gate_p}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l51 lab=top}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MDP W=1.4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MDP W=2.6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -13,8 +13,9 @@ T {PMOS only above 1 V} 280 -150 0 0 0.2 0.2 {}
 T {carries vin below 0.7 V} 580 -150 0 0 0.2 0.2 {}
 T {n-well on vref; TG 9.9k worst at ss_cold} 880 -150 0 0 0.2 0.2 {}
 T {n-well on vref, 17.4k at ss_cold} 1180 -150 0 0 0.2 0.2 {}
-T {long L: as fast as the vref PMOS} 1480 -150 0 0 0.2 0.2 {}
-T {in a 0.9 V transition} 1480 -125 0 0 0.2 0.2 {}
+T {16.8k at ss_cold, near the vref PMOS:} 1480 -150 0 0 0.2 0.2 {}
+T {shorter, the others reach gnd before} 1480 -125 0 0 0.2 0.2 {}
+T {the MSB holds vref at the first trial} 1480 -100 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=topk}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=bot}
@@ -68,7 +69,7 @@ C {devices/lab_pin.sym} 1220 30 0 1 {name=l17 lab=bot}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=up_p}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l19 lab=vref}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l20 lab=vref}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MG W=0.42 L=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MG W=0.42 L=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
