@@ -39,8 +39,9 @@ is the torbit configuration with these corners added):
 The benches were the comparator bench (kick, decision and regeneration on the 5-bit array of
 schematic slices), the driver bench (one-slice and eight-slice drivers over two 8-bit frames),
 the droop bench (core with the extracted array) and the dc bench (whole converter with its logic,
-extracted array). The run was made on 2026-12-24 with the circuits and benches of commit 601fdf8 (those of the CI
-run of f04894a).
+extracted array). The run was made on 2026-12-25 with the circuits and benches of commit 62fbd81
+(those of its CI run: the 16-device slice driver, the reset switch's moved rails and retrimmed
+dummies, and the dropped branches' bottoms on gnd).
 Every row held at every crossing, so no block was mended and no crossing row was added.
 
 .. list-table::
@@ -52,55 +53,55 @@ Every row held at every crossing, so no block was mended and no crossing row was
      - ss_passives_low
      - ff_passives_high
    * - comparator kick, net (fC)
-     - 0.36
      - 0.31
-     - 0.24
-     - 0.32
+     - 0.43
+     - 0.19
+     - 0.55
    * - comparator decision, 0.4 mV (ns)
      - 77.4
      - 40.2
-     - 77.4
+     - 77.5
      - 27.2
    * - regeneration time constant (ns)
      - 1.50
-     - 1.20
+     - 1.19
      - 1.50
-     - 0.80
+     - 0.87
    * - comparator energy (fJ a decision)
      - 115
-     - 148
+     - 146
      - 116
-     - 202
+     - 203
    * - break-before-make gap (ns)
-     - 1.54
-     - 0.96
-     - 1.54
-     - 0.79
+     - 0.51
+     - 0.44
+     - 0.51
+     - 0.48
    * - sampling TGs open after reset (ns)
-     - 13.1
-     - 10.1
-     - 13.1
-     - 7.8
+     - 9.4
+     - 7.7
+     - 9.4
+     - 5.8
    * - slice driver energy, mean of nine (fJ a frame)
-     - 292
-     - 440
-     - 292
-     - 615
+     - 216
+     - 240
+     - 216
+     - 326
    * - droop (8-bit LSB)
      - 0.045
-     - 0.052
+     - 0.053
      - 0.051
-     - 0.046
+     - 0.047
    * - dc codes after offset removal (LSB)
      - 0
      - 0
      - 0
      - 0
    * - top plate to the nearer rail (mV)
-     - 378.6
-     - 364.3
-     - 391.0
-     - 486.7
+     - 343.4
+     - 342.9
+     - 360.1
+     - 478.1
    * - codes after a mode drop (LSB)
      - 0
      - 0

@@ -28,7 +28,7 @@ is as of the last CI run named in the README.
        and the worst printed.
      - offset bench, 30 samples at each of tt, ss_cold and ff_hot; per-mode figures
        vos3_mv, vos5_mv, vos8_mv
-     - fixed with R11: worst 9.57 mV over 90 samples
+     - fixed with R11: worst 7.23 mV over 90 samples (CI run of 62fbd81)
    * - R2
      - Tracking: the sampling current runs through the source, the sampling TG, the array, the
        top TG, the reset switch and the vcm source in series, so half a microsecond of tracking
@@ -78,7 +78,7 @@ is as of the last CI run named in the README.
      - branches 0 to 3 and the termination on single unit slices; nothing but leakage that does
        not scale with mode; power averaged over whole input cycles.
      - power bench, with vdda, vref and vcm shares for each mode
-     - fixed: 29.5 % at 3 bits on the 32-unit floor (see R15)
+     - fixed: 28.0 % at 3 bits on the 32-unit floor (see R15)
    * - R8
      - SNDR: a systematic offset clips the full-scale sine (2 mV gives 48.4 dB, 5.2 mV 46.0 dB).
      - risks model_sndr
@@ -104,7 +104,9 @@ is as of the last CI run named in the README.
        and drains the top plate in the following frames. No row saw it.
      - codes after a mode drop, hot
      - in the new mode's first tracking phase the dropped branch is held with its bottom at
-       gnd and its top TG and rst closed, and is cut off at both plates at k0.
+       gnd and its top TG and rst closed, and is cut off at the top at k0; since 62fbd81 its
+       bottom stays on gnd in every later frame (a dropped branch floating at both plates carried
+       the switching nets' coupling onto the top, R14).
      - dc bench: an 8-to-7-bit change after an input above 0.45 V, with its own figure
        dc.drop_err_lsb in the project's row mode_drop_codes
      - fixed: at most 1 LSB (1 at ff_hot on the extracted array)
@@ -128,7 +130,9 @@ is as of the last CI run named in the README.
        plate, tail held at vcm in reset.
      - offset bench, 30 samples at tt, ss_cold and ff_hot, vos3_mv, vos5_mv and vos8_mv printed;
        nominal offsets per mode and corner in the README
-     - fixed: offset met at every corner, worst 9.57 mV (ff_hot); nominal 3- and 5-bit offset on the extracted array -3.7 mV at tt and -6.4 mV at ff_hot, over the 3 mV budget
+     - fixed: offset met at every corner, worst 7.23 mV (ff_hot); nominal 3- and 5-bit offset on
+       the extracted array -0.20, 1.37 and -0.59 mV at tt, ss_cold and ff_hot (CI run and decks of
+       62fbd81)
    * - R12
      - Offset search near the trip: the last step always lands within 0.39 mV of the trip, and
        with 300 ns to decide 4 of 90 samples stopped without a figure.
@@ -146,9 +150,8 @@ is as of the last CI run named in the README.
      - slice driver at its device and energy budget; the offset bench measures the 3- and 5-bit
        trip once; reltol chosen for the 32-unit top; configurations run side by side.
      - CI wall time, CPU-minutes and each bench's time in the README
-     - open: 109.5 CPU-minutes and 20 minutes of wall time on 8 cores (CI run of f04894a), but
-       121.3 CPU-minutes in a second run of the same circuits on a loaded machine (601fdf8); the
-       slice driver's share is still open (R15)
+     - fixed: 87.5 CPU-minutes and 15 minutes of wall time on 8 cores (CI run of 62fbd81, the
+       lighter slice driver in), before the model, agree, logic and flow benches are added
    * - R14
      - The offset budget's arithmetic: 1.3 fC on 0.54 pF is 2.4 mV, not 2 mV, and the first cut
        left about 2.4 fC.
@@ -156,9 +159,10 @@ is as of the last CI run named in the README.
      - net charge left on the top at the decision at most 1.1 fC at every corner.
      - comparator bench, project row comparator_kick (the trip times the top's capacitance);
        nominal offset bench runs for the charge in the core
-     - open: the comparator's own kick is 0.69 fC worst (ff_hot), but the net charge at the
-       decision in the core, kick plus the array's feedthrough, is about 2.4, 0.4 and 3.9 fC at
-       tt, ss_cold and ff_hot (top_charge in signoff/pending)
+     - fixed: the comparator's own kick is 0.85 fC worst (ff_hot); the net charge at the decision
+       in the core, from the nominal 5-bit offsets, is within about 0.75 fC at every corner after
+       the reset switch's vcm rail was moved off its gate rail, the dropped branches' bottoms were
+       grounded and the reset dummies retrimmed (62fbd81; it was 2.4 to 3.9 fC)
    * - R15
      - 3-bit power on the 32-unit floor: with the first slice driver (about 0.024 uW a slice) the
        3-bit ratio comes to about 34 %.
@@ -166,9 +170,10 @@ is as of the last CI run named in the README.
      - slice driver at most 0.012 uW a slice; the power bench prints each slice's share and the
        comparator's.
      - power bench at tt with its shares; driver bench
-     - open: 29.5 % at 3 bits, but the slice driver draws 0.013 to 0.066 uW a slice against 0.012
-       after two attempts; the second (0.009 to 0.058 uW) missed the offset row and did not land
-       (slice_power pending)
+     - 28.0 % at 3 bits (CI run of 62fbd81), so the ratio this budget aimed at is met; the slice
+       driver itself draws 0.0094 to 0.058 uW a slice against 0.012 after three attempts, out of
+       reach for branches 6 and 7, whose switch gates alone need about 0.022 and 0.044 uW
+       (slice_power pending, doc/failures/energy_over_budget.rst)
 
 Considered and not taken: a held reference node beside the top plate for the comparator, to make
 feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion

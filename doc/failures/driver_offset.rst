@@ -11,6 +11,8 @@ Cause: not isolated. The shorter gnd switch and the new driver's edges change th
 array leaves on the floating top before the MSB trial (doc/failures/offset_on_extracted_array.rst),
 and that charge already sets most of the systematic offset.
 
-Fix: the driver and the gnd switch of the CI run of f04894a stay in the product. The lighter driver
-comes back together with a cut of the array's charge on the top, and the offset bench at ff_hot is
-its first check.
+Fix: the driver and the gnd switch of the CI run of f04894a stayed in the product until the
+array's charge on the top was cut at its source (doc/failures/offset_on_extracted_array.rst). The
+lighter driver then came back with that cut in 62fbd81, the third slice-power attempt, and its
+nominal 5-bit offset is -0.20, 1.37 and -0.59 mV at tt, ss_cold and ff_hot (offset bench decks,
+mismatch off). The cause of its own shift was not isolated further.

@@ -43,3 +43,18 @@ branch 7, so the branches that drive several slices can't reach 0.012 uW until t
 per-slice gate wiring comes down. A thick-oxide gnd switch (0.42/1, about 1 fF of gate) gave about
 0.0114 to 0.0143 uW on the single slices in a scratch run, but needs 0.9 um rather than 0.5 um
 between the vref and gnd devices of the slice row for the thick-to-thin spacing rule.
+
+The third recorded attempt landed the second attempt's driver and gnd switch in 62fbd81, together
+with the cut of the array's charge on the top that the offset row had lacked
+(doc/failures/offset_on_extracted_array.rst). Its slice shares are those of the second attempt:
+0.0094 uW for the termination, 0.0125 to 0.0162 uW for branches 0 to 4, and 0.0268, 0.0449 and
+0.0578 uW for branches 5, 6 and 7 (power bench, tt, extracted array, scratch run of 62fbd81), with
+0.815 uW at 8 bits and 28.0 % at 3 bits. The row stays unmet, and for branches 6 and 7 it is out of
+reach on this array: each slice's switch gates (the 2/0.35 sampling PMOS, the 1/0.35 vref PMOS, the
+0.6/0.15 sampling NMOS and the 0.42/1.5 gnd NMOS) hold about 17 fF, charged and discharged once a
+frame from vdda, about 5.5 nW a slice at 100 kS/s, so the 4 and 8 slices of branches 6 and 7 take
+about 0.022 and 0.044 uW with an ideal driver and no wiring at all. Those switch sizes were set for
+the bottom-plate settling at ss_cold (the slice count scales with the branch); smaller switches were
+not tried. The thick-oxide gnd switch and a layout with less gate wiring were not
+tried: the former would bring the single slices to about 0.0114 to 0.0143 uW (scratch run) and can't
+help branches 5 to 7. The budget's purpose, a 3-bit ratio near 29 %, is met at 28.0 %.

@@ -6,7 +6,8 @@ analog power falls as the resolution drops. It is built in SKY130 at 1.8 V (1.7 
 as a hard macro.
 
 Each branch of the binary capacitor array has its own top-plate and bottom-plate switches, so the
-branches that the selected resolution does not use are cut off at both plates and draw no charge.
+branches that the selected resolution does not use are cut off from the top plate, keep their bottom
+plates on gnd and draw no charge.
 The top plate is reset to mid-rail and the full scale is 0.9 V, so the top plate stays between the
 rails without a negative supply.
 
@@ -25,8 +26,8 @@ rails without a negative supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit f04894a on
-2026-12-24 (8 cores), whose circuits, benches and tests are those of this commit; later commits
+The figures below come from one run of `.ci/run` in a clean clone of commit 62fbd81 on
+2026-12-25 (8 cores), whose circuits, benches and tests are those of this commit; later commits
 change only documents and `signoff/pending`. Every torbit row simulates the extracted
 array (capacitance-only extraction of `layout/cdac.tcl`) with the slice drivers and comparator as
 schematics; `signoff/schematic.toml` holds the dc row on the schematic array with its estimated
@@ -38,11 +39,11 @@ are not built yet.
 | dc_codes | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | extracted array, dc bench | met |
 | dc_codes (schematic) | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | schematic array, dc bench | met |
 | dc_codes_typical | <= 1 LSB at tt | 0 LSB | extracted array, dc bench | met |
-| top_plate_in_rails | >= 0 mV | 367.3 mV (ss_cold); 447.9 tt, 496.9 ff_hot | extracted array, dc bench | met |
-| offset | <= 12 mV, 30 samples at each corner | worst 6.45 mV at tt, 3.71 at ss_cold, 9.57 at ff_hot; no sample tied | extracted array, offset bench | met |
-| droop | <= 0.25 LSB at ff_hot | 0.062 LSB in the core; 0.042 LSB on the array alone (cdac) | extracted array, droop benches | met |
-| power_8bit | <= 1.5 uW at tt | 0.859 uW | extracted array, power bench | met |
-| power_ratio_3bit | <= 40 % at tt | 29.5 % (0.254 uW at 3 bits) | extracted array, power bench | met |
+| top_plate_in_rails | >= 0 mV | 327.8 mV (ss_cold); 488.9 at most | extracted array, dc bench | met |
+| offset | <= 12 mV, 30 samples at each corner | worst 5.27 mV at tt, 6.05 at ss_cold, 7.23 at ff_hot; no sample tied | extracted array, offset bench | met |
+| droop | <= 0.25 LSB at ff_hot | 0.063 LSB in the core and on the array alone (cdac) | extracted array, droop benches | met |
+| power_8bit | <= 1.5 uW at tt | 0.815 uW | extracted array, power bench | met |
+| power_ratio_3bit | <= 40 % at tt | 28.0 % (0.228 uW at 3 bits) | extracted array, power bench | met |
 | model_dnl | <= 0.5 LSB | not built | model | pending |
 | model_inl | <= 0.75 LSB | not built | model | pending |
 | model_monotonic | 0 reversals | not built | model | pending |
@@ -64,63 +65,65 @@ Project rows:
 |---|---|---|---|---|
 | mode_drop_codes | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | extracted array, dc bench | met |
 | droop_schematic | <= 0.25 LSB at ff_hot | 0.074 LSB | schematic array, droop bench | met |
-| comparator_kick | <= 1.1 fC | 0.69 fC (ff_hot) | comparator bench on the schematic 5-bit array | met |
+| comparator_kick | <= 1.1 fC | 0.85 fC (ff_hot) | comparator bench on the schematic 5-bit array | met |
 | comparator_decision | <= 100 ns for 0.4 mV | 77.4 ns (ss_cold) | comparator bench | met |
 | comparator_regeneration | <= 20 ns | 1.50 ns (ss_cold) | comparator bench | met |
-| driver_break_before_make | >= 0 ns | 0.79 ns (ff_hot) | driver bench, extracted array | met |
-| sampling_after_reset | >= 0 ns | 7.8 ns (ff_hot) | driver bench, extracted array | met |
-| slice_power | <= 0.012 uW a slice at tt | 0.013 to 0.066 uW | extracted array, power bench | unmet after two attempts, pending |
+| driver_break_before_make | >= 0 ns | 0.36 ns (tt) | driver bench, extracted array | met |
+| sampling_after_reset | >= 0 ns | 5.8 ns (ff_hot) | driver bench, extracted array | met |
+| slice_power | <= 0.012 uW a slice at tt | 0.0094 to 0.058 uW (8 of 9 over) | extracted array, power bench | unmet after three attempts, out of reach for branches 6 and 7, pending |
 
-Offset per mode without mismatch (the offset bench's deck from that run with mismatch off, extracted
-array, one search each; the 3-bit trial is the 5-bit one on the 32-unit floor):
+Offset per mode without mismatch (the offset bench's decks of 62fbd81 from `signoff sim` with
+mismatch off, extracted array, one search each with a 0.39 mV last step; the 3-bit trial is the
+5-bit one on the 32-unit floor):
 
 | mode | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 3 bits | -3.71 mV | -0.59 mV | -6.45 mV |
-| 5 bits | -3.71 mV | -0.59 mV | -6.45 mV |
-| 8 bits | -0.20 mV | 0.20 mV | -0.98 mV |
+| 3 bits | -0.20 mV | 1.37 mV | -0.59 mV |
+| 5 bits | -0.20 mV | 1.37 mV | -0.59 mV |
+| 8 bits | -0.20 mV | 0.59 mV | -0.20 mV |
 
-Over the 30 samples of that run the 5-bit offset had a mean of -3.12 mV at tt, 0.08 at ss_cold
-and -6.21 at ff_hot (sigma 2.01, 1.85 and 2.16 mV), and the 8-bit offset 0.07, 0.78 and -0.55 mV
-(sigma 1.47, 1.48, 1.54), so the systematic part dominates at ff_hot; `doc/failures/offset_on_extracted_array.rst` gives its cause. The power
-bench prints each share: at 8 bits the nine slice drivers draw 0.276 uW in all (0.013 to 0.066 uW
-each, branch 7 the largest) and the comparator 0.106 uW; at 3 bits the six slices in use draw
-0.013 to 0.025 uW each, the cut-off ones under 0.001 uW, and the comparator 0.039 uW.
+Over the 30 samples of the CI run the 5-bit offset had a mean of -0.07 mV at tt, 1.45 at ss_cold
+and -0.55 at ff_hot (sigma 2.27, 2.07 and 2.78 mV), and the 8-bit offset -0.04, 0.44 and -0.29 mV
+(sigma 1.64, 1.55 and 1.94). By the budget's conversion of 1.1 fC to 2 mV on the 32-unit floor, the
+net charge on the top at the decision is within about 0.75 fC at every corner; it was 2.4 to 3.9 fC
+before the reset switch's rails were moved and the dropped branches' bottoms grounded
+(`doc/failures/offset_on_extracted_array.rst`). The power bench prints each share: at 8 bits the
+nine slice drivers draw 0.211 uW in all (0.0094 to 0.058 uW each, branch 7 the largest) and the
+comparator 0.110 uW; at 3 bits the six slices in use draw 0.0094 to 0.017 uW each, the cut-off ones
+under 0.001 uW, and the comparator 0.040 uW.
 
 Each block's shortest bench also ran once at four crossings of the specification's ranges, outside
-CI (`make crossings`); every row held, and `doc/crossings.rst` records the figures.
+CI (`make crossings`, circuits of 62fbd81); every row held, and `doc/crossings.rst` records the
+figures.
 
 ### CI time
 
-The run of f04894a ended `8 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
-OPEN on torbit. It took 1215 s of wall time on 8 cores and 109.5 CPU-minutes (the CPU time of every
+The run of 62fbd81 ended `8 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
+OPEN on torbit. It took 920 s of wall time on 8 cores and 87.5 CPU-minutes (the CPU time of every
 process that the test runner waited for, user and system, as the kernel counts it), within the 120
-CPU-minute budget. torbit runs on six cores and the other two configurations on one each, beside the
-offset bench's known-answer runs. Each ngspice run prints its analysis CPU time, and
-`scripts/bench_times.tcl` sums it by bench (the kit's model parse, about a second a run, and the
-fault and known-answer copies are not in the table):
+CPU-minute budget, with nothing else running on the machine. torbit runs on six cores and the other
+two configurations on one each, beside the offset bench's known-answer runs. Each ngspice run prints
+its analysis CPU time, and `scripts/bench_times.tcl` sums it by bench (the kit's model parse, about
+a second a run, and the fault and known-answer copies are not in the table):
 
 | configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
-| torbit | offset | 90 | 80.7 | 54 |
-| torbit | dc | 3 | 12.6 | 252 |
-| schematic | dc | 3 | 10.6 | 211 |
-| torbit | power | 1 | 1.1 | 66 |
-| torbit | comparator | 3 | 1.0 | 20 |
-| schematic | droop | 1 | 0.6 | 38 |
-| torbit | droop | 1 | 0.6 | 35 |
-| cdac | droop | 1 | 0.5 | 28 |
-| torbit | driver | 3 | 0.2 | 3 |
+| torbit | offset | 90 | 60.3 | 40 |
+| torbit | dc | 3 | 8.7 | 175 |
+| schematic | dc | 3 | 7.6 | 153 |
+| torbit | comparator | 3 | 1.1 | 21 |
+| torbit | power | 1 | 0.9 | 55 |
+| torbit | droop | 1 | 0.6 | 38 |
+| cdac | droop | 1 | 0.6 | 33 |
+| schematic | droop | 1 | 0.4 | 26 |
+| torbit | driver | 3 | 0.1 | 3 |
 
-A second clean-clone run, of 601fdf8 with the same circuits, ended `8 passed, 0 failed` as well but
-took 121.3 CPU-minutes and 1426 s, because eight crossing runs shared the machine (its dc runs took
-419 s of CPU against 252), so the budget is met only on a machine that CI has to itself and stays
-on `signoff/pending`.
-
-The dc bench runs at reltol 2e-4, because at the default the comparator decided 1 to 2 mV inputs
-the wrong way (`doc/failures/schematic_dc_codes.rst`), and the offset bench at 3e-5
-(`doc/offset_bench.rst`). A run of f330acd with a lighter slice driver took 77.0 CPU-minutes but
-missed the offset row, so that driver was taken out (`doc/failures/driver_offset.rst`).
+With the lighter slice driver (16 devices against 23) an offset run took 40 s rather than 54 s
+and a dc run 175 s rather than 252 s (CI runs of 62fbd81 and f04894a). CPU time on this machine rises with its load: a run of 601fdf8 that shared
+the machine with eight crossing runs took 121.3 CPU-minutes against 109.5 for the same circuits
+alone. The dc bench runs at reltol 2e-4, because at the default the comparator decided 1 to 2 mV
+inputs the wrong way (`doc/failures/schematic_dc_codes.rst`), and the offset bench at 3e-5
+(`doc/offset_bench.rst`).
 
 Torbit has no feedback amplifier and no self-biased block (the analog circuits are switches,
 drivers and a clocked comparator), so no stability or start-up bench applies.
@@ -171,7 +174,9 @@ Each mode samples on its array and tries its branches MSB first, one a clk_bit c
 the array stays the 5-bit one and only its upper branches are tried: the lower branches sample vin
 with the termination and go to gnd with it. The code is then that of an N-bit array, and a fixed
 charge on the top plate (comparator kick, reset feedthrough) lands on 32 units rather than 8.
-Branches above the array are cut off at both plates and their gates do not toggle.
+Branches above the array are cut off at the top and keep their bottoms on gnd; their gates do not
+toggle. A grounded bottom holds the dropped branch's floating top net still, which the drawn wiring
+couples to the array's top (51 fF for branches 5 to 7; doc/failures/offset_on_extracted_array.rst).
 
 | sel (highest set bit) | bits N | array (units) | branches tried | code on |
 |---|---|---|---|---|
