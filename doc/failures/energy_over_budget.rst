@@ -56,5 +56,5 @@ frame from vdda, about 5.5 nW a slice at 100 kS/s, so the 4 and 8 slices of bran
 about 0.022 and 0.044 uW with an ideal driver and no wiring at all. Those switch sizes were set for
 the bottom-plate settling at ss_cold (the slice count scales with the branch); smaller switches were
 not tried. The thick-oxide gnd switch and a layout with less gate wiring were not
-tried: the former would bring the single slices to about 0.0114 to 0.0143 uW (scratch run) and can't
-help branches 5 to 7. The budget's purpose, a 3-bit ratio near 29 %, is met at 28.0 %.
+tried: the former would bring the single slices to about 0.0114 to 0.0143 uW (scratch run), and
+neither can bring branches 6 and 7 under 0.012 uW. The budget's purpose, a 3-bit ratio near 29 %, is met at 28.0 %.
