@@ -7,10 +7,10 @@ PYTHON_EXE ?= python3
 
 LEAVES := sw_slice sw_rst drv cmp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-STIMULI := build/dc_stimulus.spice build/power_stimulus.spice
+STIMULI := build/dc_stimulus.spice build/power_stimulus.spice build/power_modes_stimulus.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl stimuli cdac layout plot crossings test clean
+.PHONY: all netlists rtl stimuli cdac layout plot crossings power-modes test clean
 .DELETE_ON_ERROR:
 
 all: netlists cdac rtl stimuli layout
@@ -62,3 +62,7 @@ clean:
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 crossings: all
 	tclsh crossings/run.tcl
+
+# Analog power in all six modes at tt, outside CI, for the datasheet.
+power-modes: all
+	signoff sim sweeps/power_modes.toml power_modes --corner tt --out build/power_modes

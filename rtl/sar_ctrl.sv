@@ -67,8 +67,6 @@ module sar_ctrl (
     // Branch k's bit goes to dout[k + 8 - max(N, 5)]
     function automatic logic [7:0] msb_align(input logic [7:0] c, input logic [7:0] mask);
         case (mask)
-            8'h07:   msb_align = {c[2:0], 5'b0};
-            8'h0f:   msb_align = {c[3:0], 4'b0};
             8'h1f:   msb_align = {c[4:0], 3'b0};
             8'h3f:   msb_align = {c[5:0], 2'b0};
             8'h7f:   msb_align = {c[6:0], 1'b0};

@@ -1,42 +1,57 @@
 # CPU time of every simulation that the sign-off runs left in build/signoff, summed by bench.
 #
 # tclsh scripts/bench_times.tcl ?folder?
-# A run's time is the analysis CPU time that ngspice prints, summed over the log because a deck
+# A deck's time is the analysis CPU time that ngspice prints, summed over the log because a deck
 # that resets its circuit prints it after every analysis (the kit's model parse, about a second
-# a run, is not in it). A run whose log has no such line fails the report.
+# a run, is not in it). A command bench prints its own CPU time and that of every program it
+# waited for as cpu_s. A run whose log has no such line fails the report.
 
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff"}]
 set runs {}
 set totals {}
 set unread {}
-foreach deck [glob -nocomplain -types f $folder/*/spec/*/*/run.sp] {
-    set run [file dirname $deck]
-    set bench [file tail [file dirname $run]]
-    set config [file tail [file dirname [file dirname [file dirname $run]]]]
-    set seconds ""
-    set log [file join $run run.log]
-    if {[file exists $log]} {
-        set stream [open $log]
-        foreach line [split [read $stream] \n] {
-            if {[regexp {^Total analysis time \(seconds\) = (\S+)$} $line -> value]} {
-                if {![string is double -strict $value]} {
-                    set seconds ""
-                    break
-                }
-                set seconds [expr {($seconds eq "" ? 0 : $seconds) + $value}]
-            }
-        }
-        close $stream
-    }
+proc add {config bench run seconds} {
+    global runs totals unread
     if {![string is double -strict $seconds]} {
         lappend unread $run
-        continue
+        return
     }
     dict incr runs "$config $bench"
     if {![dict exists $totals "$config $bench"]} {
         dict set totals "$config $bench" 0.0
     }
     dict set totals "$config $bench" [expr {[dict get $totals "$config $bench"] + $seconds}]
+}
+
+# sum of the values of every line that matches a pattern, or "" for none or a bad one
+proc summed {log pattern} {
+    set seconds ""
+    if {![file exists $log]} {
+        return ""
+    }
+    set stream [open $log]
+    set text [read $stream]
+    close $stream
+    foreach line [split $text \n] {
+        if {[regexp $pattern $line -> value]} {
+            if {![string is double -strict $value]} {
+                return ""
+            }
+            set seconds [expr {($seconds eq "" ? 0 : $seconds) + $value}]
+        }
+    }
+    return $seconds
+}
+
+foreach deck [glob -nocomplain -types f $folder/*/spec/*/*/run.sp] {
+    set run [file dirname $deck]
+    add [file tail [file dirname [file dirname [file dirname $run]]]] [file tail [file dirname $run]] \
+        $run [summed [file join $run run.log] {^Total analysis time \(seconds\) = (\S+)$}]
+}
+foreach log [glob -nocomplain -types f $folder/*/spec/*/*/command.log] {
+    set run [file dirname $log]
+    add [file tail [file dirname [file dirname [file dirname $run]]]] [file tail [file dirname $run]] \
+        $run [summed $log {^cpu_s = (\S+)$}]
 }
 if {[dict size $totals] == 0} {
     puts stderr "no simulation runs under $folder"

@@ -44,9 +44,9 @@ namespace eval dc {
         return [expr {max(0, min($code, (1 << $bits) - 1))}]
     }
 
-    # Returns the output lines: one a frame, then the three figures.
-    proc evaluate {frames text vdd vref} {
-        set results [read_results $text]
+    # One row a frame: index, bits, kind and sampled vin, and for a frame that ends with done its
+    # code, the ideal code and the difference.
+    proc frame_codes {frames results vdd vref} {
         set threshold [expr {$vdd / 2.0}]
         set done_frames [stimulus::done_frames $frames]
 
@@ -57,7 +57,6 @@ namespace eval dc {
             }
         }
 
-        # codes
         set rows {}
         for {set index 0} {$index < [llength $frames]} {incr index} {
             set frame [lindex $frames $index]
@@ -86,6 +85,13 @@ namespace eval dc {
             }
             lappend rows $row
         }
+        return $rows
+    }
+
+    # Returns the output lines: one a frame, then the three figures.
+    proc evaluate {frames text vdd vref} {
+        set results [read_results $text]
+        set rows [frame_codes $frames $results $vdd $vref]
 
         # Offset removal: each mode's lowest input of the same kind sets the reference.
         set reference [dict create]

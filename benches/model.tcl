@@ -1,0 +1,64 @@
+# Model bench: array and comparator characterised through the kit, then the model's ramp and sine
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+set bench_name "model bench"
+source [file join $root benches characterise.tcl]
+
+# Model runs
+
+set program [file join $folder model.vvp]
+if {[catch {exec iverilog -g2012 -o $program \
+        [file join $root rtl sar_ctrl.sv] [file join $root model torbit_core.sv] \
+        [file join $root model torbit.sv] [file join $root benches model_tb.sv] 2>@1} message]} {
+    fail "iverilog: $message"
+}
+
+proc convert {kind args} {
+    global folder program parameters vref vcm vdd
+    set record [file join $folder $kind.txt]
+    set log [file join $folder $kind.log]
+    if {[catch {exec vvp -n $program +torbit_params=$parameters +kind=$kind +record=$record \
+            +vref=$vref +vcm=$vcm +supply=$vdd {*}$args > $log 2>@1} message]} {
+        fail "vvp stopped on the $kind ($message); see $log"
+    }
+    return $record
+}
+
+proc measure {kind record} {
+    global root
+    if {[catch {exec tclsh [file join $root scripts measure.tcl] $kind $record 2>@1} output]} {
+        fail "measure.tcl $kind: $output"
+    }
+    return $output
+}
+
+# The ramp is noise-free. The sine takes comparator and kT/C noise, so it runs where .noise did,
+# on the run without mismatch. That run has no SIGNOFF_SEED, so its noise takes seed 1 as its
+# header does.
+set ramp [convert ramp +torbit_quiet]
+set figures [list [measure ramp $ramp]]
+if {$nominal} {
+    set sine [convert sine +torbit_seed=1]
+    lappend figures [measure sine $sine]
+}
+
+# Figures
+
+# Offset referred to vin, positive for a positive source in series with vin
+set attenuation [expr {$branches / $total_8}]
+puts [join $figures \n]
+puts [format "offset_mv = %.3f" [expr {1e3 * $trip / $attenuation}]]
+puts [format "attenuation = %.4f" $attenuation]
+puts [format "top_pf = %.4f" [expr {$total_8 * 1e12}]]
+puts [format "loop_tau_ns = %.1f" [expr {$loop_tau * 1e9}]]
+puts [format "leak_pa = %.3g" [expr {$leak_current * 1e12}]]
+puts [format "decide_ns = %.1f" [expr {[dict get $comparator decide] * 1e9}]]
+if {$nominal} {
+    puts [format "noise_estimate_uv = %.1f" [expr {1e6 * $noise / $attenuation}]]
+    puts [format "integration_ns = %.1f" [expr {[dict get $comparator integration] * 1e9}]]
+}
+
+# CPU time of this run and of every program that it waited for
+source [file join $root scripts cpu_time.tcl]
+puts [format "cpu_s = %.1f" [cpu_seconds]]

@@ -1,0 +1,86 @@
+# Logic bench: the self-checking bench of the chip-level model and the reset test of sar_ctrl,
+# both in Icarus. Prints failures and unknown_outputs; exits 1 if either bench can't run.
+#
+# tclsh tb/logic.tcl ?folder?     (default: $SIGNOFF_DIR, else build/logic)
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc fail {message} {
+    puts stderr "logic: $message"
+    exit 1
+}
+
+proc run {args} {
+    if {[catch {exec {*}$args 2>@1} output]} {
+        fail "[lindex $args 0] failed:\n$output"
+    }
+    return $output
+}
+
+# the bench's report, without its figure lines, which are printed once at the end
+proc report {output} {
+    foreach line [split $output \n] {
+        if {![regexp {^\w+ = } $line]} {
+            puts $line
+        }
+    }
+}
+
+# the one line NAME = N that a bench must print
+proc figure {output name} {
+    set found [regexp -all -inline -line "^$name = (\\d+)\$" $output]
+    if {[llength $found] != 2} {
+        fail "expected one '$name = N' line, got:\n$output"
+    }
+    return [lindex $found 1]
+}
+
+if {$argc > 0} {
+    set folder [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)]} {
+    set folder $env(SIGNOFF_DIR)
+} else {
+    set folder [file join $root build logic]
+}
+file mkdir $folder
+
+# An ideal core: binary weights on 20 fF units, no parasitic, offset, noise or leakage.
+set unit 20e-15
+set parameters {}
+for {set k 0} {$k < 8} {incr k} {
+    lappend parameters cap_$k [expr {$unit * (1 << $k)}]
+}
+lappend parameters cap_termination $unit cap_cut_5 0 cap_cut_6 0 cap_cut_7 0 cap_parasitic 0 \
+    loop_tau 1e-8 leak_current 0 leak_conductance 0 offset 0 noise 0 decide_delay 5e-8 \
+    temperature 300
+set ideal [file join $folder ideal_core.txt]
+set stream [open $ideal w]
+foreach {name value} $parameters {
+    puts $stream "$name $value"
+}
+close $stream
+
+# self-checking bench
+set bench [file join $folder torbit_tb.vvp]
+run iverilog -g2012 -o $bench [file join $root tb torbit_tb.sv] [file join $root model torbit.sv] \
+    [file join $root model torbit_core.sv] [file join $root rtl sar_ctrl.sv]
+set output [run vvp -n $bench +torbit_params=$ideal]
+report $output
+set failures [figure $output failures]
+if {[figure $output checks] == 0} {
+    fail "the bench made no check"
+}
+
+# reset test
+set reset [file join $folder sar_ctrl_reset.vvp]
+run iverilog -g2012 -o $reset [file join $root tb sar_ctrl_reset.sv] [file join $root rtl sar_ctrl.sv]
+set output [run vvp -n $reset]
+report $output
+set unknown [figure $output unknown_outputs]
+
+puts "failures = $failures"
+puts "unknown_outputs = $unknown"
+
+# CPU time of this run and of every program that it waited for
+source [file join $root scripts cpu_time.tcl]
+puts [format "cpu_s = %.1f" [cpu_seconds]]
