@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 STIMULI := build/dc_stimulus.spice build/power_stimulus.spice build/power_modes_stimulus.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists rtl stimuli cdac layout plot crossings power-modes test clean
+.PHONY: all netlists rtl stimuli cdac layout plot plots crossings power-modes test clean
 .DELETE_ON_ERROR:
 
 all: netlists cdac rtl stimuli layout
@@ -66,3 +66,8 @@ crossings: all
 # Analog power in all six modes at tt, outside CI, for the datasheet.
 power-modes: all
 	signoff sim sweeps/power_modes.toml power_modes --corner tt --out build/power_modes
+
+# Datasheet plots from the model's records of a sign-off run at tt and from make power-modes.
+MODEL_RUN ?= build/signoff/torbit/spec/model/tt
+plots: plot
+	tclsh scripts/plots.tcl $(MODEL_RUN)/ramp.txt $(MODEL_RUN)/sine.txt build/power_modes/spec/values.csv doc

@@ -30,7 +30,7 @@ module model_tb;
     string path;
     logic  sine = 1'b0;
     int    per_code = 64;
-    int    over_range = 8;
+    int    over_range = 24;
     int    count;
     int    record;
     int    frame = -1;
@@ -45,7 +45,8 @@ module model_tb;
         .vin(vin), .vref(vref), .vcm(vcm), .vdda(supply), .vddd(supply), .vss(0.0),
         .clk_bit(clk_bit), .clk_samp(clk_samp), .en(en), .sel(sel), .dout(dout), .done(done));
 
-    // Ramp from over_range LSB below 0 to as far above vref, per_code steps an LSB
+    // Ramp from over_range LSB below 0 to as far above vref, per_code steps an LSB. 24 LSB (84 mV)
+    // covers the comparator's whole trip search, so a grossly offset converter still gives a record.
     function automatic real ramp_level(input int index);
         real lsb = vref / 256.0;
         return (index - over_range * per_code) * lsb / per_code;
