@@ -113,14 +113,164 @@ and cap high) and ff_hot (ff, 1.9 V, 70 C, res and cap low) unless it names a co
 says whether a figure comes from the extracted array (capacitance-only extraction of the drawn
 array, with the slice drivers and the comparator as schematics), from the schematic array, or
 from the real-number model, whose parameters the model bench measures on the extracted array and
-the comparator at the same corner. All figures come from the CI run of RUN_COMMIT.
+the comparator at the same corner. All figures come from the CI run of a967b5a.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - source
+   * - dc_codes
+     - <= 1 LSB, every corner
+     - 0 LSB at tt, ss_cold and ff_hot
+     - extracted array, dc bench
+   * - dc_codes (schematic configuration)
+     - <= 1 LSB, every corner
+     - 0 LSB at every corner
+     - schematic array with estimated wire loads
+   * - dc_codes_typical
+     - <= 1 LSB at tt
+     - 0 LSB
+     - extracted array
+   * - top_plate_in_rails
+     - >= 0 mV
+     - 327.8 mV (ss_cold)
+     - extracted array, dc bench
+   * - offset
+     - <= 12 mV, 30 samples a corner
+     - 7.23 mV (ff_hot); 5.27 tt, 6.05 ss_cold
+     - extracted array, offset bench
+   * - droop
+     - <= 0.25 LSB at ff_hot
+     - 0.063 LSB
+     - extracted array
+   * - power_8bit
+     - <= 1.5 uW at tt
+     - 0.815 uW
+     - extracted array, power bench
+   * - power_ratio_3bit
+     - <= 40 % at tt
+     - 28.0 %
+     - extracted array, power bench
+   * - model_dnl
+     - <= 0.5 LSB, 30 samples a corner
+     - 0.125 LSB (ff_hot)
+     - model
+   * - model_inl
+     - <= 0.75 LSB, 30 samples a corner
+     - 0.078 LSB (ff_hot)
+     - model
+   * - model_monotonic
+     - 0 reversals
+     - 0
+     - model
+   * - model_sndr
+     - >= 46 dB
+     - 49.25 dB (ff_hot); 49.42 tt, 49.51 ss_cold
+     - model
+   * - model_agreement
+     - <= 1 LSB
+     - 0 LSB at every corner
+     - model against extracted array
+   * - model_sndr_stretch (printed only)
+     - >= 48 dB
+     - 49.25 dB
+     - model
+   * - model_dnl_stretch (printed only)
+     - <= 0.3 LSB
+     - 0.125 LSB
+     - model
+   * - logic_bench
+     - 0 failures
+     - 0 of 139 checks
+     - Icarus, model/torbit.sv
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - Icarus, sar_ctrl
+   * - flow_routed
+     - 0 violations
+     - 0
+     - OpenROAD flow, sky130_fd_sc_hd
+   * - flow_setup
+     - >= 0 ns, slow and fast
+     - 56.84 ns
+     - OpenROAD flow
+   * - flow_hold
+     - >= 0 ns, slow and fast
+     - 0.112 ns
+     - OpenROAD flow
+   * - flow_derate
+     - >= 5 %
+     - 5 %
+     - OpenROAD flow
+   * - cdac DRC and LVS
+     - 0 errors, match
+     - 0 errors (KLayout and Magic), 390 devices and 61 ports match
+     - drawn array
+   * - mode_drop_codes (project)
+     - <= 1 LSB
+     - 0 LSB at every corner
+     - extracted array, dc bench
+   * - comparator_kick (project)
+     - <= 1.1 fC
+     - 0.85 fC (ff_hot)
+     - comparator on the schematic 5-bit array
+   * - comparator_decision (project)
+     - <= 100 ns for 0.4 mV
+     - 77.4 ns (ss_cold)
+     - comparator
+   * - comparator_regeneration (project)
+     - <= 20 ns
+     - 1.50 ns (ss_cold)
+     - comparator
+   * - driver_break_before_make (project)
+     - >= 0 ns
+     - 0.36 ns (tt)
+     - slice drivers, extracted array
+   * - sampling_after_reset (project)
+     - >= 0 ns
+     - 5.8 ns (ff_hot)
+     - slice drivers, extracted array
+   * - slice_power (project)
+     - <= 0.012 uW a slice at tt
+     - 0.0094 to 0.058 uW: unmet, out of reach for branches 6 and 7 after three attempts (doc/attempts/)
+     - extracted array, power bench
 
 Power against resolution
 ------------------------
 
-POWER_TABLE
+Analog power (vdda, vref and vcm) at tt and 100 kS/s over one whole cycle of a four-input list in
+each mode, from ``make power-modes`` on the circuits of 62fbd81 (extracted array; the same
+circuits as a967b5a). Below 5 bits the array stays at 32 units, so the power falls more slowly
+there; the slices of the branches above the array are idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bits
+     - power (uW)
+     - against 8 bits (%)
+   * - 8
+     - 0.815
+     - 100
+   * - 7
+     - 0.524
+     - 64.2
+   * - 6
+     - 0.372
+     - 45.6
+   * - 5
+     - 0.288
+     - 35.4
+   * - 4
+     - 0.262
+     - 32.2
+   * - 3
+     - 0.227
+     - 27.9
 
 .. image:: power_modes.png
 
@@ -129,7 +279,7 @@ Linearity and spectrum
 
 The model converts a noise-free 8-bit ramp of 64 samples a code for code-density DNL and INL, and
 a 1013.18 Hz full-scale sine of 8192 samples at 100 kS/s (83 cycles) with the comparator's noise
-for the SNDR. The plots come from the run without mismatch at tt of the CI run of RUN_COMMIT, made
+for the SNDR. The plots come from the run without mismatch at tt of the CI run of a967b5a, made
 by ``scripts/plots.tcl``.
 
 .. image:: dnl_inl.png

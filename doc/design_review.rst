@@ -82,9 +82,11 @@ is as of the last CI run named in the README.
    * - R8
      - SNDR: a systematic offset clips the full-scale sine (2 mV gives 48.4 dB, 5.2 mV 46.0 dB).
      - risks model_sndr
-     - systematic offset kept small; the model will carry each corner's offset.
-     - model bench (not built yet)
-     - open: no model yet
+     - systematic offset kept small; the model carries each corner's and each sample's
+       comparator offset, measured at the same corner.
+     - model bench (model_sndr), and tests/measure.test for the clipping arithmetic
+     - fixed: 49.25 dB worst (ff_hot, offset -0.62 mV; CI run of a967b5a); the planted comparator
+       of unequal pair width (offset -25 to -35 mV) gives 31.7 to 35.0 dB and is caught
    * - R9
      - CI time: the first per-bench costs came to 150 to 310 CPU-minutes.
      - risks the CI aim
@@ -150,8 +152,9 @@ is as of the last CI run named in the README.
      - slice driver at its device and energy budget; the offset bench measures the 3- and 5-bit
        trip once; reltol chosen for the 32-unit top; configurations run side by side.
      - CI wall time, CPU-minutes and each bench's time in the README
-     - fixed: 87.5 CPU-minutes and 15 minutes of wall time on 8 cores (CI run of 62fbd81, the
-       lighter slice driver in), before the model, agree, logic and flow benches are added
+     - fixed: 99.9 CPU-minutes and 18 minutes of wall time on 8 cores with every bench and
+       fault in (CI run of a967b5a; 87.5 CPU-minutes before the model, agree, logic and flow
+       benches were added)
    * - R14
      - The offset budget's arithmetic: 1.3 fC on 0.54 pF is 2.4 mV, not 2 mV, and the first cut
        left about 2.4 fC.

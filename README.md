@@ -26,13 +26,15 @@ rails without a negative supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 62fbd81 on
+The figures below come from one run of `.ci/run` in a clean clone of commit a967b5a on
 2026-12-25 (8 cores), whose circuits, benches and tests are those of this commit; later commits
-change only documents and `signoff/pending`. Every torbit row simulates the extracted
+change only documents and `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same
+table with its plots. Every torbit row simulates the extracted
 array (capacitance-only extraction of `layout/cdac.tcl`) with the slice drivers and comparator as
 schematics; `signoff/schematic.toml` holds the dc row on the schematic array with its estimated
-wire loads, and `signoff/cdac.toml` the drawn array alone. The model, the logic bench and the flow
-are not built yet.
+wire loads, and `signoff/cdac.toml` the drawn array alone. The model rows come from the
+real-number model (`model/`), whose bench measures its parameters on the extracted array and the
+comparator at the same corner and sample.
 
 | row | limit | figure | source | status |
 |---|---|---|---|---|
@@ -44,19 +46,19 @@ are not built yet.
 | droop | <= 0.25 LSB at ff_hot | 0.063 LSB in the core and on the array alone (cdac) | extracted array, droop benches | met |
 | power_8bit | <= 1.5 uW at tt | 0.815 uW | extracted array, power bench | met |
 | power_ratio_3bit | <= 40 % at tt | 28.0 % (0.228 uW at 3 bits) | extracted array, power bench | met |
-| model_dnl | <= 0.5 LSB | not built | model | pending |
-| model_inl | <= 0.75 LSB | not built | model | pending |
-| model_monotonic | 0 reversals | not built | model | pending |
-| model_sndr | >= 46 dB | not built | model | pending |
-| model_agreement | <= 1 LSB | not built | model against transistors | pending |
-| model_sndr_stretch | >= 48 dB (stretch) | not built | model | printed only |
-| model_dnl_stretch | <= 0.3 LSB (stretch) | not built | model | printed only |
-| logic_bench | 0 failures | not built | logic bench | pending |
-| logic_reset | 0 unknown outputs | not built | Icarus | pending |
-| flow_routed | 0 violations | not built | OpenROAD flow | pending |
-| flow_setup | >= 0 ns | not built | OpenROAD flow | pending |
-| flow_hold | >= 0 ns | not built | OpenROAD flow | pending |
-| flow_derate | >= 5 % | not built | OpenROAD flow | pending |
+| model_dnl | <= 0.5 LSB, 30 samples at each corner | 0.125 LSB (ff_hot sample 2) | model | met |
+| model_inl | <= 0.75 LSB, 30 samples at each corner | 0.078 LSB (ff_hot sample 18) | model | met |
+| model_monotonic | 0 reversals | 0 in all 90 samples | model | met |
+| model_sndr | >= 46 dB | 49.25 dB (ff_hot); 49.42 tt, 49.51 ss_cold | model | met |
+| model_agreement | <= 1 LSB | 0 LSB at every corner, 16 inputs | model against extracted array | met |
+| model_sndr_stretch | >= 48 dB (stretch) | 49.25 dB | model | met, printed only |
+| model_dnl_stretch | <= 0.3 LSB (stretch) | 0.125 LSB | model | met, printed only |
+| logic_bench | 0 failures | 0 of 139 checks | Icarus, model/torbit.sv | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus, sar_ctrl | met |
+| flow_routed | 0 violations | 0 | OpenROAD flow, sky130_fd_sc_hd | met |
+| flow_setup | >= 0 ns | 56.84 ns (slow corner) | OpenROAD flow | met |
+| flow_hold | >= 0 ns | 0.112 ns (fast corner) | OpenROAD flow | met |
+| flow_derate | >= 5 % | 5 % early and late | OpenROAD flow | met |
 | cdac DRC, LVS | 0 errors, match | 0 errors (KLayout and Magic), 390 devices and 61 ports match | extracted array | met |
 
 Project rows:
@@ -70,7 +72,7 @@ Project rows:
 | comparator_regeneration | <= 20 ns | 1.50 ns (ss_cold) | comparator bench | met |
 | driver_break_before_make | >= 0 ns | 0.36 ns (tt) | driver bench, extracted array | met |
 | sampling_after_reset | >= 0 ns | 5.8 ns (ff_hot) | driver bench, extracted array | met |
-| slice_power | <= 0.012 uW a slice at tt | 0.0094 to 0.058 uW (8 of 9 over) | extracted array, power bench | unmet after three attempts, out of reach for branches 6 and 7, pending |
+| slice_power | <= 0.012 uW a slice at tt | 0.0094 to 0.058 uW (8 of 9 over) | extracted array, power bench | unmet after three attempts (`doc/attempts/`), out of reach for branches 6 and 7, pending |
 
 Offset per mode without mismatch (the offset bench's decks of 62fbd81 from `signoff sim` with
 mismatch off, extracted array, one search each with a 0.39 mV last step; the 3-bit trial is the
@@ -98,28 +100,36 @@ figures.
 
 ### CI time
 
-The run of 62fbd81 ended `8 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
-OPEN on torbit. It took 920 s of wall time on 8 cores and 87.5 CPU-minutes (the CPU time of every
-process that the test runner waited for, user and system, as the kernel counts it), within the 120
-CPU-minute budget, with nothing else running on the machine. torbit runs on six cores and the other
-two configurations on one each, beside the offset bench's known-answer runs. Each ngspice run prints
-its analysis CPU time, and `scripts/bench_times.tcl` sums it by bench (the kit's model parse, about
-a second a run, and the fault and known-answer copies are not in the table):
+The run of a967b5a ended `9 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
+OPEN on torbit, open only on slice_power. All four planted faults were caught: the layout fault by
+LVS (cdac), the top TG's well on vref by droop_schematic (schematic), the swapped comparator sense
+by dc_codes_typical (494 LSB) and the comparator pair of unequal width by model_sndr (31.7 to 35.0
+dB) in torbit. It took 1070 s of wall time on 8 cores and 99.9 CPU-minutes (the CPU time of every
+process that the test runner waited for, user and system, as the kernel counts it), within the
+120 CPU-minute budget, with nothing else running on the machine. torbit runs on six cores and the
+other two configurations on one each, beside the offset bench's known-answer runs. Each ngspice
+deck prints its analysis CPU time, and each command bench its own CPU time and that of every
+program it waited for; `scripts/bench_times.tcl` sums them by bench (the kit's model parse, about a
+second a deck, and the fault and known-answer copies are not in the table):
 
 | configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
-| torbit | offset | 90 | 60.3 | 40 |
-| torbit | dc | 3 | 8.7 | 175 |
-| schematic | dc | 3 | 7.6 | 153 |
-| torbit | comparator | 3 | 1.1 | 21 |
-| torbit | power | 1 | 0.9 | 55 |
-| torbit | droop | 1 | 0.6 | 38 |
-| cdac | droop | 1 | 0.6 | 33 |
-| schematic | droop | 1 | 0.4 | 26 |
+| torbit | offset | 90 | 55.0 | 37 |
+| torbit | model | 93 | 11.5 | 7 |
+| torbit | dc | 3 | 8.3 | 166 |
+| schematic | dc | 3 | 6.7 | 135 |
+| torbit | agree | 3 | 4.7 | 94 |
+| torbit | flow | 1 | 2.6 | 157 |
+| torbit | comparator | 3 | 1.0 | 19 |
+| torbit | power | 1 | 0.9 | 57 |
+| torbit | droop | 1 | 0.6 | 37 |
+| schematic | droop | 1 | 0.5 | 27 |
+| cdac | droop | 1 | 0.4 | 22 |
 | torbit | driver | 3 | 0.1 | 3 |
+| torbit | logic | 1 | 0.0 | under 1 |
 
 With the lighter slice driver (16 devices against 23) an offset run took 40 s rather than 54 s
-and a dc run 175 s rather than 252 s (CI runs of 62fbd81 and f04894a). CPU time on this machine rises with its load: a run of 601fdf8 that shared
+and a dc run about 170 s rather than 252 s (CI runs of 62fbd81 and f04894a). CPU time on this machine rises with its load: a run of 601fdf8 that shared
 the machine with eight crossing runs took 121.3 CPU-minutes against 109.5 for the same circuits
 alone. The dc bench runs at reltol 2e-4, because at the default the comparator decided 1 to 2 mV
 inputs the wrong way (`doc/failures/schematic_dc_codes.rst`), and the offset bench at 3e-5
@@ -142,16 +152,18 @@ make
 ```
 
 `make` builds the xschem netlists into `build/xschem`, the array netlists from their generator, the
-drawn array with Magic into `build/layout` and the logic for co-simulation. The test command is
-`make test`: it runs the Tcl unit tests, checks that the committed array netlists are what their
-generator writes, then runs `signoff run` on every configuration in `signoff/` side by side with
-the offset bench's known-answer cases, prints each bench's CPU time, `signoff/pending` and the CPU
-time, and ends with `N passed, N failed`. `.ci/run` installs the packages and calls it.
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges,
-outside CI, and `make plot` redraws `doc/layout.png`.
+drawn array with Magic into `build/layout`, the logic for co-simulation and the bench stimuli. The
+test command is `make test`: it runs the Tcl unit tests, checks that the committed array netlists
+are what their generator writes, then runs `signoff run` on every configuration in `signoff/` side
+by side with the offset bench's known-answer cases, prints each bench's CPU time,
+`signoff/pending` and the CPU time, and ends with `N passed, N failed`. `.ci/run` installs the
+packages and calls it. Outside CI, `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges, `make power-modes` the analog power in all six modes, and
+`make plots` redraws the datasheet's plots (it needs ImageMagick, the records of a sign-off run and
+those of `make power-modes`).
 
-The EDA tools (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout) and the SKY130 kit
-under `PDK_ROOT` come with the machine.
+The EDA tools (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, and
+OpenROAD-flow-scripts under `FLOW_HOME`) and the SKY130 kit under `PDK_ROOT` come with the machine.
 
 ## Pins
 
@@ -197,9 +209,12 @@ The bit of branch k goes to dout[k + 8 - max(N, 5)], and the lower bits of dout 
 | `spice/` | `cdac.spice` and `cdac_wired.spice` (typed out by `cdac.tcl`), estimated wire loads, `core.spice`, `torbit.spice` |
 | `layout/` | `cdac.tcl`, the Magic script of the drawn array and its switch row; `plot.py` for its picture |
 | `rtl/` | `sar_ctrl.sv` |
-| `benches/` | ngspice decks `dc`, `offset`, `droop`, `droop_array`, `power`, `comparator`, `driver` and the input tables of dc and power |
-| `crossings/` | the crossings configuration and its runner |
-| `scripts/` | bench stimulus generator, the dc code measurement and the bench time summary |
+| `model/` | the real-number core `torbit_core.sv` and the chip-level model `torbit.sv` |
+| `benches/` | ngspice decks `dc`, `offset`, `droop`, `droop_array`, `power`, `power_modes`, `comparator`, `driver` and their shared harness; the command benches `model` and `agree` with the model's characterisation decks and testbench; the input tables of dc and power |
+| `tb/` | the logic bench `logic.tcl`: the self-checking bench of the model and the reset test of sar_ctrl |
+| `flow/` | sar_ctrl through the stock OpenROAD flow: `run.tcl`, `config.mk`, `sar_ctrl.sdc` |
+| `crossings/`, `sweeps/` | configurations and runners of the runs outside CI |
+| `scripts/` | bench stimulus generator, the dc code measurement, code-density and sine-fit measurement, the bench time summary and the datasheet plots |
 | `signoff/` | `torbit.toml`, `schematic.toml`, `cdac.toml`, the locked limits and the open items |
 | `tests/` | unit tests, the offset known-answer test, planted faults in `faults/`, test inputs in `cases/` |
-| `doc/` | design review, offset bench, crossings, design failure notes in `failures/`, layout plot |
+| `doc/` | datasheet and its plots, design note, design review, offset bench, crossings, design failure notes in `failures/`, the records of slice_power's attempts in `attempts/` |
