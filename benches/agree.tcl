@@ -53,19 +53,7 @@ puts $channel ".endc"
 puts $channel ".end"
 close $channel
 
-set log [file join $folder transistors.log]
-set stopped [catch {exec ngspice -b $deck > $log 2>@1} message]
-set channel [open $log]
-set text [read $channel]
-close $channel
-foreach line [split $text \n] {
-    if {[regexp $spice_errors $line]} {
-        fail "[string trim $line] in $log"
-    }
-}
-if {$stopped} {
-    fail "ngspice stopped on $deck ($message); see $log"
-}
+set text [run_spice $deck [file join $folder transistors.log]]
 if {[catch {dc::frame_codes $frames [dc::read_results $text] $vdd $vref} rows]} {
     fail "transistor codes: $rows"
 }

@@ -32,8 +32,26 @@ if {![file isdirectory $folder]} {
 # Lines that make a log worthless. A failed measure is among them, because none may fail here.
 set spice_errors {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|Undefined parameter|Unable to open|failed!|model_failure}
 
+# Runs a deck and returns its log, which must hold no error line.
+proc run_spice {deck log} {
+    global spice_errors
+    set stopped [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp $spice_errors $line]} {
+            fail "[string trim $line] in $log"
+        }
+    }
+    if {$stopped} {
+        fail "ngspice stopped on $deck ($message); see $log"
+    }
+    return $text
+}
+
 proc simulate {name title body params} {
-    global folder header netlist spice_errors
+    global folder header netlist
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $deck w]
@@ -47,18 +65,7 @@ proc simulate {name title body params} {
     puts $channel ".end"
     close $channel
 
-    set stopped [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp $spice_errors $line]} {
-            fail "[string trim $line] in $log"
-        }
-    }
-    if {$stopped} {
-        fail "ngspice stopped on $deck ($message); see $log"
-    }
+    set text [run_spice $deck $log]
     set values [dict create]
     foreach {-> key value} [regexp -all -inline -line {^model_value (\w+) (\S+)$} $text] {
         if {![string is double -strict $value]} {
