@@ -67,18 +67,7 @@ foreach row $rows {
 }
 close $channel
 
-set program [file join $folder model.vvp]
-if {[catch {exec iverilog -g2012 -o $program \
-        [file join $root rtl sar_ctrl.sv] [file join $root model torbit_core.sv] \
-        [file join $root model torbit.sv] [file join $root benches model_tb.sv] 2>@1} message]} {
-    fail "iverilog: $message"
-}
-set record [file join $folder agree_model.txt]
-if {[catch {exec vvp -n $program +torbit_params=$parameters +kind=list +inputs=$inputs \
-        +record=$record +vref=$vref +vcm=$vcm +supply=$vdd +torbit_quiet \
-        > [file join $folder model.log] 2>@1} message]} {
-    fail "vvp stopped on the list ($message)"
-}
+set record [convert list +inputs=$inputs +torbit_quiet]
 set channel [open $record]
 set lines [split [string trimright [read $channel] \n] \n]
 close $channel

@@ -1,6 +1,7 @@
-# Array and comparator characterised through the kit at the run's corner and sample, for the
-# model. Sourced by a bench after it sets bench_name and root; leaves the parameter file in
-# $parameters and the measured values in the caller's variables.
+# Array and comparator characterised through the kit at the run's corner and sample, and the
+# model built and run on what they gave. Sourced by a bench after it sets bench_name and root;
+# leaves the parameter file in $parameters, the model in $program and the measured values in the
+# caller's variables.
 
 proc fail {message} {
     puts stderr "$::bench_name: $message"
@@ -135,3 +136,24 @@ foreach {name value} [list \
     puts $channel "$name $value"
 }
 close $channel
+
+# Model
+
+set program [file join $folder model.vvp]
+if {[catch {exec iverilog -g2012 -o $program \
+        [file join $root rtl sar_ctrl.sv] [file join $root model torbit_core.sv] \
+        [file join $root model torbit.sv] [file join $root benches model_tb.sv] 2>@1} message]} {
+    fail "iverilog: $message"
+}
+
+# Runs the model's testbench on one kind of input and returns the record it wrote.
+proc convert {kind args} {
+    global folder program parameters vref vcm vdd
+    set record [file join $folder $kind.txt]
+    set log [file join $folder $kind.log]
+    if {[catch {exec vvp -n $program +torbit_params=$parameters +kind=$kind +record=$record \
+            +vref=$vref +vcm=$vcm +supply=$vdd {*}$args > $log 2>@1} message]} {
+        fail "vvp stopped on the $kind ($message); see $log"
+    }
+    return $record
+}

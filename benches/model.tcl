@@ -7,24 +7,6 @@ source [file join $root benches characterise.tcl]
 
 # Model runs
 
-set program [file join $folder model.vvp]
-if {[catch {exec iverilog -g2012 -o $program \
-        [file join $root rtl sar_ctrl.sv] [file join $root model torbit_core.sv] \
-        [file join $root model torbit.sv] [file join $root benches model_tb.sv] 2>@1} message]} {
-    fail "iverilog: $message"
-}
-
-proc convert {kind args} {
-    global folder program parameters vref vcm vdd
-    set record [file join $folder $kind.txt]
-    set log [file join $folder $kind.log]
-    if {[catch {exec vvp -n $program +torbit_params=$parameters +kind=$kind +record=$record \
-            +vref=$vref +vcm=$vcm +supply=$vdd {*}$args > $log 2>@1} message]} {
-        fail "vvp stopped on the $kind ($message); see $log"
-    }
-    return $record
-}
-
 proc measure {kind record} {
     global root
     if {[catch {exec tclsh [file join $root scripts measure.tcl] $kind $record 2>@1} output]} {

@@ -10,8 +10,11 @@ set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/signoff"}]
 set runs {}
 set totals {}
 set unread {}
-proc add {config bench run seconds} {
+# A run's folder is CONFIG/spec/BENCH/RUN.
+proc add {run seconds} {
     global runs totals unread
+    set bench [file tail [file dirname $run]]
+    set config [file tail [file dirname [file dirname [file dirname $run]]]]
     if {![string is double -strict $seconds]} {
         lappend unread $run
         return
@@ -45,13 +48,10 @@ proc summed {log pattern} {
 
 foreach deck [glob -nocomplain -types f $folder/*/spec/*/*/run.sp] {
     set run [file dirname $deck]
-    add [file tail [file dirname [file dirname [file dirname $run]]]] [file tail [file dirname $run]] \
-        $run [summed [file join $run run.log] {^Total analysis time \(seconds\) = (\S+)$}]
+    add $run [summed [file join $run run.log] {^Total analysis time \(seconds\) = (\S+)$}]
 }
 foreach log [glob -nocomplain -types f $folder/*/spec/*/*/command.log] {
-    set run [file dirname $log]
-    add [file tail [file dirname [file dirname [file dirname $run]]]] [file tail [file dirname $run]] \
-        $run [summed $log {^cpu_s = (\S+)$}]
+    add [file dirname $log] [summed $log {^cpu_s = (\S+)$}]
 }
 if {[dict size $totals] == 0} {
     puts stderr "no simulation runs under $folder"

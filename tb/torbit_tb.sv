@@ -41,13 +41,6 @@ module torbit_tb;
         #(FRAME_NS - 2000);
     end
 
-    function automatic int bits_of(input logic [8:3] s);
-        for (int n = 8; n >= 3; n--)
-            if (s[n])
-                return n;
-        return 8;
-    endfunction
-
     function automatic logic [7:0] ideal(input real v, input int bits);
         int code;
         code = $rtoi(v * (1 << bits) / VREF);
