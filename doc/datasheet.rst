@@ -113,7 +113,7 @@ and cap high) and ff_hot (ff, 1.9 V, 70 C, res and cap low) unless it names a co
 says whether a figure comes from the extracted array (capacitance-only extraction of the drawn
 array, with the slice drivers and the comparator as schematics), from the schematic array, or
 from the real-number model, whose parameters the model bench measures on the extracted array and
-the comparator at the same corner. All figures come from the CI run of a4f7736.
+the comparator at the same corner. All figures come from the CI run of 53f4ef4.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ Power against resolution
 
 Analog power (vdda, vref and vcm) at tt and 100 kS/s over one whole cycle of a four-input list in
 each mode, from ``make power-modes`` on the circuits of 62fbd81 (extracted array; the same
-circuits as a4f7736). Below 5 bits the array stays at 32 units, so the power falls more slowly
+circuits as 53f4ef4). Below 5 bits the array stays at 32 units, so the power falls more slowly
 there; the slices of the branches above the array are idle.
 
 .. list-table::
@@ -279,7 +279,7 @@ Linearity and spectrum
 
 The model converts a noise-free 8-bit ramp of 64 samples a code for code-density DNL and INL, and
 a 1013.18 Hz full-scale sine of 8192 samples at 100 kS/s (83 cycles) with the comparator's noise
-for the SNDR. The plots come from the run without mismatch at tt of the CI run of a4f7736, made
+for the SNDR. The plots come from the run without mismatch at tt of the CI run of 53f4ef4, made
 by ``scripts/plots.tcl``.
 
 The model's core follows charge conservation on the measured branch capacitances, with the top's

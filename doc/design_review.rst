@@ -85,7 +85,7 @@ is as of the last CI run named in the README.
      - systematic offset kept small; the model carries each corner's and each sample's
        comparator offset, measured at the same corner.
      - model bench (model_sndr), and tests/measure.test for the clipping arithmetic
-     - fixed: 49.25 dB worst (ff_hot, offset -0.62 mV; CI run of a4f7736); the planted comparator
+     - fixed: 49.25 dB worst (ff_hot, offset -0.62 mV; CI run of 53f4ef4); the planted comparator
        of unequal pair width (offset -25 to -35 mV) gives 31.7 to 35.0 dB and is caught
    * - R9
      - CI time: the first per-bench costs came to 150 to 310 CPU-minutes.
@@ -152,8 +152,8 @@ is as of the last CI run named in the README.
      - slice driver at its device and energy budget; the offset bench measures the 3- and 5-bit
        trip once; reltol chosen for the 32-unit top; configurations run side by side.
      - CI wall time, CPU-minutes and each bench's time in the README
-     - fixed: 91.3 CPU-minutes and 16 minutes of wall time on 8 cores with every bench and
-       fault in (CI run of a4f7736; 87.5 CPU-minutes before the model, agree, logic and flow
+     - fixed: 92.9 CPU-minutes and 17 minutes of wall time on 8 cores with every bench and
+       fault in (CI run of 53f4ef4; 87.5 CPU-minutes before the model, agree, logic and flow
        benches were added)
    * - R14
      - The offset budget's arithmetic: 1.3 fC on 0.54 pF is 2.4 mV, not 2 mV, and the first cut

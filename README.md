@@ -26,7 +26,7 @@ rails without a negative supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit a4f7736 on
+The figures below come from one run of `.ci/run` in a clean clone of commit 53f4ef4 on
 2026-12-25 (8 cores), whose circuits, benches and tests are those of this commit; later commits
 change only documents and `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same
 table with its plots. Every torbit row simulates the extracted
@@ -100,11 +100,11 @@ figures.
 
 ### CI time
 
-The run of a4f7736 ended `9 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
+The run of 53f4ef4 ended `9 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
 OPEN on torbit, open only on slice_power. All four planted faults were caught: the layout fault by
 LVS (cdac), the top TG's well on vref by droop_schematic (schematic), the swapped comparator sense
 by dc_codes_typical (494 LSB) and the comparator pair of unequal width by model_sndr (31.7 to 35.0
-dB) in torbit. It took 972 s of wall time on 8 cores and 91.3 CPU-minutes (the CPU time of every
+dB) in torbit. It took 993 s of wall time on 8 cores and 92.9 CPU-minutes (the CPU time of every
 process that the test runner waited for, user and system, as the kernel counts it), within the
 120 CPU-minute budget, with nothing else running on the machine. torbit runs on six cores and the
 other two configurations on one each, beside the offset bench's known-answer runs. Each ngspice
@@ -114,22 +114,22 @@ second a deck, and the fault and known-answer copies are not in the table):
 
 | configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
-| torbit | offset | 90 | 49.9 | 33 |
-| torbit | model | 93 | 10.8 | 7 |
-| torbit | dc | 3 | 6.9 | 138 |
-| schematic | dc | 3 | 6.1 | 122 |
+| torbit | offset | 90 | 50.5 | 34 |
+| torbit | model | 93 | 10.7 | 7 |
+| torbit | dc | 3 | 7.4 | 148 |
+| schematic | dc | 3 | 6.3 | 125 |
 | torbit | agree | 3 | 5.0 | 99 |
-| torbit | flow | 1 | 2.8 | 169 |
-| torbit | comparator | 3 | 1.0 | 21 |
-| torbit | power | 1 | 0.8 | 47 |
-| torbit | droop | 1 | 0.5 | 30 |
+| torbit | flow | 1 | 2.8 | 167 |
+| torbit | comparator | 3 | 1.1 | 21 |
+| torbit | power | 1 | 0.9 | 51 |
+| torbit | droop | 1 | 0.5 | 29 |
 | schematic | droop | 1 | 0.4 | 24 |
 | cdac | droop | 1 | 0.3 | 20 |
 | torbit | driver | 3 | 0.1 | 3 |
 | torbit | logic | 1 | 0.0 | 1 |
 
 With the lighter slice driver (16 devices against 23) an offset run took 33 to 40 s rather than
-54 s and a dc run 138 to 175 s rather than 252 s (CI runs of a4f7736, 62fbd81 and f04894a). CPU time on this machine rises with its load: a run of 601fdf8 that shared
+54 s and a dc run 138 to 175 s rather than 252 s (CI runs of 53f4ef4, 62fbd81 and f04894a). CPU time on this machine rises with its load: a run of 601fdf8 that shared
 the machine with eight crossing runs took 121.3 CPU-minutes against 109.5 for the same circuits
 alone. The dc bench runs at reltol 2e-4, because at the default the comparator decided 1 to 2 mV
 inputs the wrong way (`doc/failures/schematic_dc_codes.rst`), and the offset bench at 3e-5
