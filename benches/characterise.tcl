@@ -36,7 +36,11 @@ set spice_errors {^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted
 # Runs a deck and returns its log, which must hold no error line.
 proc run_spice {deck log} {
     global spice_errors
+    # in the deck's folder, where d_cosim finds the logic's build
+    set here [pwd]
+    cd [file dirname $deck]
     set stopped [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
     set channel [open $log]
     set text [read $channel]
     close $channel

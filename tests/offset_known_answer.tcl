@@ -6,20 +6,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set work [file join $root build known_answer]
-file delete -force $work
-file mkdir $work
-
-# Copy of the project (with its build) holding one patch; returns its folder.
-proc copy_with {name patch} {
-    global root work
-    set folder [file join $work $name]
-    exec rsync -a --exclude .git --exclude build/signoff --exclude build/known_answer $root/ $folder/
-    if {$patch ne ""} {
-        exec patch -d $folder -p1 -s -i [file join $root tests cases $patch]
-    }
-    return $folder
-}
+set work [file join $root build known_answer offset]
+set test offset_known_answer
+source [file join $root tests copies.tcl]
 
 # Offset figures of every run: {seed {vos3_mv v vos5_mv v vos8_mv v} ...}; the sim's exit code.
 proc offsets {folder} {
@@ -46,39 +35,6 @@ proc offsets {folder} {
     return [list $code $found $output]
 }
 
-proc in_copy {folder script} {
-    set here [pwd]
-    cd $folder
-    try {
-        return [uplevel 1 $script]
-    } finally {
-        cd $here
-    }
-}
-
-# Known misses: tests/misses lines 'offset_known_answer: ID  reason' report and do not fail.
-set listed {}
-set stream [open [file join $root tests misses]]
-foreach line [split [read $stream] \n] {
-    if {[regexp {^offset_known_answer: (.+?)\s{2,}\S} $line -> id]} {
-        lappend listed $id
-    }
-}
-close $stream
-
-set failures 0
-proc check {ok message {id ""}} {
-    global failures listed
-    if {$ok} {
-        puts "ok: $message"
-    } elseif {$id ne "" && $id in $listed} {
-        puts "listed miss: $message"
-    } else {
-        puts "FAILED: $message"
-        incr failures
-    }
-}
-
 # nominal and with 20 mV in series
 # signoff sim exits 1 when a sample misses the row's limit, so a run counts by its figures.
 lassign [in_copy [copy_with plain ""] {offsets [pwd]}] code plain output
@@ -100,5 +56,4 @@ dict for {seed values} $plain {
 lassign [in_copy [copy_with clock_low offset_clock_low.patch] {offsets [pwd]}] code stuck output
 check [expr {$code != 0 && [regexp {did not write its latch} $output]}] "offset bench fails with the comparator clock held low"
 
-puts "[expr {$failures == 0 ? {known answer passed} : {known answer FAILED}}]"
-exit [expr {$failures > 0}]
+verdict

@@ -69,7 +69,10 @@ proc finish {run} {
     return [list $code $output]
 }
 
-set known_answer [start build/known_answer.log tclsh tests/offset_known_answer.tcl]
+set known_answers {}
+foreach test {offset agree} {
+    dict set known_answers $test [start build/${test}_known_answer.log tclsh tests/${test}_known_answer.tcl]
+}
 set runs {}
 # Side by side on eight cores: torbit has the offset bench's 90 runs, the others a few runs each,
 # and more runs than cores at once cost CPU time in cache and switching.
@@ -85,9 +88,11 @@ dict for {config run} $runs {
     outcome "signoff run $config: $verdict" [expr {$code == 0 && [regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]}]
 }
 
-# offset bench known answer and its failing copy
-lassign [finish $known_answer] code output
-outcome "offset bench known answer" [expr {$code == 0}]
+# known answers of the offset and agree benches, and their failing copies
+dict for {test run} $known_answers {
+    lassign [finish $run] code output
+    outcome "$test bench known answer" [expr {$code == 0}]
+}
 
 puts "\nSimulation CPU time by bench:"
 lassign [run tclsh scripts/bench_times.tcl] code output
