@@ -2,9 +2,9 @@
 // array track the input while clk_samp is high, and each following clk_bit edge tries one
 // branch, MSB first, and reads the comparator's decision on the one before. Modes below 5 bits
 // convert on the 5-bit array and try only its upper branches, so the lower ones stay with the
-// termination. The code goes out MSB-aligned on dout with a one-cycle done strobe, branches
-// above the array keep their bottoms on gnd and are cut off at the top, and dropping en closes
-// the top-plate reset at once and grounds the bottoms two clk_bit edges later.
+// termination. The code goes out MSB-aligned on dout with a one-cycle done strobe. A dropped
+// branch is parked for one tracking phase, then has every switch of both plates open from k0 on.
+// Dropping en closes the top-plate reset at once and grounds the bottoms two clk_bit edges later.
 
 // Icarus under d_cosim takes its time step from this unit.
 `timescale 1ns / 1ns
@@ -123,14 +123,14 @@ module sar_ctrl (
                 armed  <= 1'b1;
                 busy   <= 1'b0;
                 up_reg <= 8'h00;
-                dn_reg <= {1'b0, ~used};
+                dn_reg <= 9'h000;
             end else if (armed) begin
                 armed  <= 1'b0;
                 busy   <= 1'b1;
                 trial  <= used & ~(used >> 1);
                 code   <= 8'h00;
                 up_reg <= used & ~(used >> 1);
-                dn_reg <= {1'b1, (used >> 1) | ~used};
+                dn_reg <= {1'b1, used >> 1};
             end else if (busy) begin
                 trial       <= next_trial;
                 code        <= final_code;
@@ -154,12 +154,13 @@ module sar_ctrl (
     assign rst = clk_samp | !run | !en;
     assign top = conn | ({8{clk_samp}} & used) | {8{!en}};
 
-    // A dropped branch keeps its bottom on gnd, so its floating top (coupled to the array's top by
-    // its wiring) cannot move with the switching nets; while clk_samp is high after a drop, its
-    // top TG and rst are still closed and reset its top to vcm.
+    // Only a branch dropped by this frame's mode (connected last frame, not used now) is grounded
+    // while tracking. Its top TG and rst are still closed until k0, so it is parked with its bottom
+    // at gnd and its top at vcm. At k0 conn drops it, and from then on its top, smp, up and dn stay
+    // low for as long as the mode lasts.
     always_comb
         if (run)
-            dn = clk_samp ? {1'b0, ~used} : dn_reg;
+            dn = clk_samp ? {1'b0, conn & ~used} : dn_reg;
         else
             dn = {9{idle_settled}} & {1'b1, used & conn};
 

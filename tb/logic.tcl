@@ -1,5 +1,6 @@
 # Logic bench: the self-checking bench of the chip-level model and the reset test of sar_ctrl,
-# both in Icarus. Prints failures and unknown_outputs; exits 1 if either bench can't run.
+# both in Icarus. Prints failures, checks, unknown_outputs (en low at power-up) and
+# unknown_outputs_en_high; exits 1 if either bench can't run.
 #
 # tclsh tb/logic.tcl ?folder?     (default: $SIGNOFF_DIR, else build/logic)
 
@@ -44,15 +45,16 @@ if {$argc > 0} {
 }
 file mkdir $folder
 
-# An ideal core: binary weights on 20 fF units, no parasitic, offset, noise or leakage.
+# An ideal core: binary weights on 20 fF units, no parasitic, offset, noise or leakage. The core
+# reads decide_delay in ns and temperature in C.
 set unit 20e-15
 set parameters {}
 for {set k 0} {$k < 8} {incr k} {
     lappend parameters cap_$k [expr {$unit * (1 << $k)}]
 }
 lappend parameters cap_termination $unit cap_cut_5 0 cap_cut_6 0 cap_cut_7 0 cap_parasitic 0 \
-    loop_tau 1e-8 leak_current 0 leak_conductance 0 offset 0 noise 0 decide_delay 5e-8 \
-    temperature 300
+    loop_tau 1e-8 leak_current 0 leak_conductance 0 offset 0 noise 0 decide_delay 50 \
+    temperature 27
 set ideal [file join $folder ideal_core.txt]
 set stream [open $ideal w]
 foreach {name value} $parameters {
@@ -67,7 +69,8 @@ run iverilog -g2012 -o $bench [file join $root tb torbit_tb.sv] [file join $root
 set output [run vvp -n $bench +torbit_params=$ideal]
 report $output
 set failures [figure $output failures]
-if {[figure $output checks] == 0} {
+set checks [figure $output checks]
+if {$checks == 0} {
     fail "the bench made no check"
 }
 
@@ -77,9 +80,33 @@ run iverilog -g2012 -o $reset [file join $root tb sar_ctrl_reset.sv] [file join 
 set output [run vvp -n $reset]
 report $output
 set unknown [figure $output unknown_outputs]
+set unknown_high [figure $output unknown_outputs_en_high]
+
+# Known misses: tests/misses lines 'logic: ID  reason' report and do not fail. An unlisted miss
+# counts as a failure of the bench.
+set listed {}
+set stream [open [file join $root tests misses]]
+foreach line [split [read $stream] \n] {
+    if {[regexp {^logic: (.+?)\s{2,}\S} $line -> id]} {
+        lappend listed $id
+    }
+}
+close $stream
+
+if {$unknown_high > 0} {
+    set message "en_high_at_power_up: $unknown_high outputs unknown with en high from power-up"
+    if {"en_high_at_power_up" in $listed} {
+        puts "listed miss: $message"
+    } else {
+        puts "FAILED: $message"
+        incr failures
+    }
+}
 
 puts "failures = $failures"
+puts "checks = $checks"
 puts "unknown_outputs = $unknown"
+puts "unknown_outputs_en_high = $unknown_high"
 
 # CPU time of this run and of every program that it waited for
 source [file join $root scripts cpu_time.tcl]
