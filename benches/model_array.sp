@@ -141,19 +141,21 @@ foreach k 0 1 2 3 4 5 6 7 8
 end
 alter vref ac = 0
 
-* whole top capacitance in 8-bit mode, then with branch 7, 6 and 5 cut off in turn
+* whole top capacitance in 8-bit mode, then with branch 7, 6 and 5 cut off in turn at both plates
 alter vtop ac = 1
 ac lin 1 $&f_weight $&f_weight
 let total8 = -imag(i(vtop)) / omega
 foreach k 7 6 5
   alter vtg_n$k dc = 0
   alter vtg_p$k dc = $&supply
+  alter vdn$k dc = 0
   ac lin 1 $&f_weight $&f_weight
   let total$k = -imag(i(vtop)) / omega
 end
 foreach k 7 6 5
   alter vtg_n$k dc = $&supply
   alter vtg_p$k dc = 0
+  alter vdn$k dc = $&supply
 end
 alter vtop ac = 0
 

@@ -8,11 +8,11 @@
 * Frame timing as the logic gives it, from the start of tracking: sampling instant at 1 us, MSB
 * trial at 1.5 us, comparator clock high from 2 to 2.5 us and q read as it falls. The 5-bit frame
 * comes first, so branches 5 to 7 rejoin through the 8-bit frame's tracking. The run starts in the
-* 5-bit frame's tracking, whose settled state is the operating point, with branches 5 to 7 cut off
-* at the top and their bottoms on gnd.
+* 5-bit frame's tracking, whose settled state is the operating point, with branches 5 to 7 parked
+* (top TG closed, bottom on gnd) as in the frame after a drop; at k0 they are cut off at both plates.
 .param f5=0 f8=2.75u
 .param edge=5n
-.param t_trial=1.5u t_clock=2u t_read=2.5u
+.param t_park=0.5u t_trial=1.5u t_clock=2u t_read=2.5u
 .csparam f5={f5}
 .csparam f8={f8}
 .csparam t_clock={t_clock}
@@ -46,9 +46,9 @@ Vclk cmp_clk_drive 0 PWL(0 0
 + {f5+t_clock} 0 {f5+t_clock+edge} {vddd} {f5+t_read} {vddd} {f5+t_read+edge} 0
 + {f8+t_clock} 0 {f8+t_clock+edge} {vddd} {f8+t_read} {vddd} {f8+t_read+edge} 0)
 
-* top TGs: branches 0 to 4 always in; 5 to 7 cut off in the 5-bit frame
+* top TGs: branches 0 to 4 always in; 5 to 7 parked, then cut off in the 5-bit frame
 Vtop_array top_array_drive 0 {vddd}
-Vtop_high top_high_drive 0 PWL(0 0 {f8} 0 {f8+edge} {vddd})
+Vtop_high top_high_drive 0 PWL(0 {vddd} {f5+t_park} {vddd} {f5+t_park+edge} 0 {f8} 0 {f8+edge} {vddd})
 
 * sampling TGs: closed while tracking in the frames that use the branch
 Vsmp_array smp_array_drive 0 PWL(0 {vddd} {f5+1u} {vddd} {f5+1u+edge} 0
@@ -61,15 +61,15 @@ Vup4 up4_drive 0 PWL(0 0 {f5+t_trial} 0 {f5+t_trial+edge} {vddd} {f8} {vddd} {f8
 Vup7 up7_drive 0 PWL(0 0 {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
 Vup_off up_off_drive 0 0
 
-* gnd switches: the trial's others, and the bottoms of the branches that the 5-bit frame drops
+* gnd switches: the trial's others, and the bottoms of the branches that the 5-bit frame parks
 Vdn_low dn_low_drive 0 PWL(0 0
 + {f5+t_trial} 0 {f5+t_trial+edge} {vddd} {f8} {vddd} {f8+edge} 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
 Vdn4 dn4_drive 0 PWL(0 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
-Vdn_high dn_high_drive 0 PWL(0 {vddd} {f8} {vddd} {f8+edge} 0
+Vdn_high dn_high_drive 0 PWL(0 {vddd} {f5+t_park} {vddd} {f5+t_park+edge} 0
 + {f8+t_trial} 0 {f8+t_trial+edge} {vddd})
-Vdn7 dn7_drive 0 PWL(0 {vddd} {f8} {vddd} {f8+edge} 0)
+Vdn7 dn7_drive 0 PWL(0 {vddd} {f5+t_park} {vddd} {f5+t_park+edge} 0)
 
 * logic inputs of the core, 100 ohm each
 Rrst rst_drive rst 100

@@ -423,10 +423,18 @@ rect metal4 [expr {$last_column_x - 0.25}] 0 [expr {$last_column_x + 0.25}] $rin
 set bottom_bus_y0 [expr {$ring_top + 1.7 + 1.5}]
 proc bottom_bus_y {branch} { expr {$::bottom_bus_y0 + 0.9 * $branch} }
 proc side_x {branch} { expr {-16.0 - 0.7 * $branch} }
-proc upper_bus_y {branch} { expr {-3.2 - 0.8 * $branch} }
-proc lower_bus_y {branch} { expr {-11.0 - 0.8 * $branch} }
+
+# Top buses are stacked 0 to 4, shield, 5 to 7, shield, termination. Branches 5 to 7 float when
+# they are cut off, and their buses beside those of branch 4 and the termination carried the
+# trials into the top: 33 fF of bus coupling moved the nominal 5-bit offset by -1.2 mV at tt.
+set top_bus_slots {0 1 2 3 4 6 7 8 10}
+set top_shield_slots {5 9}
+proc upper_slot_y {slot} { expr {-3.2 - 0.8 * $slot} }
+proc lower_slot_y {slot} { expr {-12.6 - 0.8 * $slot} }
+proc upper_bus_y {branch} { upper_slot_y [lindex $::top_bus_slots $branch] }
+proc lower_bus_y {branch} { lower_slot_y [lindex $::top_bus_slots $branch] }
 proc jumper_x {branch} { expr {-7.0 - 0.7 * $branch} }
-set top_bus_y -18.2
+set top_bus_y -21.4
 set row_center [expr {$top_bus_y - 0.5 - $cell_height / 2}]
 proc feed_y {branch} { expr {$::row_center - $::cell_height / 2 - 1.0 - 0.8 * $branch} }
 
@@ -537,6 +545,16 @@ foreach branch $branches {
     rect metal3 [expr {$jx - 0.17}] [lower_bus_y $branch] [expr {$jx + 0.17}] [upper_bus_y $branch]
     via3 $jx [upper_bus_y $branch]
     via3 $jx [lower_bus_y $branch]
+}
+# bus shields on vss, from the vss drop to the end of the longer bus beside them
+foreach slot $top_shield_slots {
+    set below [lsearch $top_bus_slots [expr {$slot - 1}]]
+    set above [lsearch $top_bus_slots [expr {$slot + 1}]]
+    foreach {y ends} [list [upper_slot_y $slot] $upper_bus_end [lower_slot_y $slot] $lower_bus_end] {
+        set right [expr {max([dict get $ends $below], [dict get $ends $above]) + 0.2}]
+        rect metal4 [expr {$vss_drop - 0.2}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        via3 $vss_drop $y
+    }
 }
 set top_bus_xs [lsort -real $top_bus_xs]
 rect metal4 [expr {[lindex $top_bus_xs 0] - 0.2}] [expr {$top_bus_y - 0.2}] [expr {[lindex $top_bus_xs end] + 0.2}] [expr {$top_bus_y + 0.2}]
