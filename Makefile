@@ -23,6 +23,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(@D) -N $(@F) $< > $@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $<"; exit 1; }
 
+# Device-voltage checks that the comparator and driver benches include, on their instances' nets
+MARGINS := build/margins_comparator.spice build/margins_driver.spice
+all: $(MARGINS)
+
+build/margins_comparator.spice: build/xschem/cmp.spice scripts/margins.tcl
+	tclsh scripts/margins.tcl $< xcmp=top,vcm,cmp_clk,q,vdda,0 > $@
+
+build/margins_driver.spice: build/xschem/drv.spice scripts/margins.tcl
+	tclsh scripts/margins.tcl $< xdrv7=top_in,smp,up,dn,vdda7,0,tg_n7,tg_p7,smp_n7,smp_p7,up_p7,dn_n7 xdrv0=top_in,smp,up,dn,vdda0,0,tg_n0,tg_p0,smp_n0,smp_p0,up_p0,dn_n0 > $@
+
 cdac: spice/cdac.spice spice/cdac_wired.spice
 
 spice/cdac.spice spice/cdac_wired.spice &: spice/cdac.tcl

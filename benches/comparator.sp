@@ -142,6 +142,9 @@ let c_top = 0
 let t_flag = 0
 let decide = 0
 let mm_first = 0
+let margin_worst = 10
+let flag_low = 10
+let flag_high = -10
 let run_index = -2
 let last = steps + 4
 while run_index lt last
@@ -160,8 +163,28 @@ while run_index lt last
   end
   alterparam step = $&x
   reset
-  tran 1n $&t_end
+
+  * At a 1 ns step the trapezoidal rule rings by tens of mV on the latch nodes, which the
+  * device-voltage check below would read as overstress.
+  tran 0.2n $&t_end
   rusage time
+
+  * device voltages and the flags' range over the whole run
+  .include ../build/margins_comparator.spice
+  let low_now = vecmin(v(xcmp.decided_p))
+  if vecmin(v(xcmp.decided_n)) lt low_now
+    let low_now = vecmin(v(xcmp.decided_n))
+  end
+  let high_now = vecmax(v(xcmp.decided_p))
+  if vecmax(v(xcmp.decided_n)) gt high_now
+    let high_now = vecmax(v(xcmp.decided_n))
+  end
+  if low_now lt flag_low
+    let flag_low = low_now
+  end
+  if high_now - supply gt flag_high
+    let flag_high = high_now - supply
+  end
 
   * one mismatch-bearing quantity, which must not move within a sample
   let mm = @m.xcmp.xm1.msky130_fd_pr__nfet_01v8[delvto]
@@ -332,6 +355,13 @@ let value = 1e15 * energy_toggle
 echo energy_toggle_fj = $&value
 let value = 1e15 * energy_hold
 echo energy_hold_fj = $&value
+
+echo margin_v = $&margin_worst
+echo least margin at $margin_device
+let value = 1e3 * flag_low
+echo flag_low_mv = $&value
+let value = 1e3 * flag_high
+echo flag_above_rail_mv = $&value
 quit 0
 .endc
 

@@ -11,6 +11,8 @@ C {devices/opin.sym} -400 -1280 0 0 {name=p4 lab=q}
 C {devices/iopin.sym} -400 -1240 0 0 {name=p5 lab=vdda}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p6 lab=vss}
 T {M3 cuts the tail as soon as either flag rises, so the pair never reaches strong inversion.} -40 -1590 0 0 0.3 0.3 {}
+T {The flags are never left floating. M40/M41 clear them in reset, M20/M22 hold them low through their limiters until one rises, and M42/M43 then hold the other one low.} -40 -1440 0 0 0.3 0.3 {}
+T {In the SR latch the flag-gated PMOS sits next to the output, because a stack node left floating at vdda is kicked above the rail by the flag's edge.} -40 -1410 0 0 0.3 0.3 {}
 T {The SR latch uses NOR gates because the flags are active high.} -40 -1560 0 0 0.3 0.3 {}
 T {M13 puts back on the floating top the charge that its pair draws on the clock edge. inn needs none, because it is driven through 1 kohm.} -40 -1530 0 0 0.3 0.3 {}
 T {M5 takes its gate from inn (vcm), so the tail current follows the corner without a bias circuit.} -40 -1500 0 0 0.3 0.3 {}
@@ -61,7 +63,7 @@ C {devices/lab_pin.sym} 740 -330 0 1 {name=l17 lab=tail_limit}
 C {devices/lab_pin.sym} 700 -300 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 740 -270 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 740 -300 0 1 {name=l20 lab=vss}
-T {0.9 uA from vcm} 660 -250 0 0 0.2 0.2 {}
+T {0.6 to 1.6 uA from vcm over corners} 660 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -300 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -207,19 +209,19 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 -380 0 1 {name=l81 lab=decided_p}
-C {devices/lab_pin.sym} 1780 -350 0 0 {name=l82 lab=clk_b}
-C {devices/lab_pin.sym} 1820 -320 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1780 -350 0 0 {name=l82 lab=undecided}
+C {devices/lab_pin.sym} 1820 -320 0 1 {name=l83 lab=keep_p}
 C {devices/lab_pin.sym} 1820 -350 0 1 {name=l84 lab=vss}
-T {clears in reset} 1740 -300 0 0 0.2 0.2 {}
+T {holds low until either flag rises} 1740 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 -350 0 0 {name=M22 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2180 -380 0 1 {name=l85 lab=decided_n}
-C {devices/lab_pin.sym} 2140 -350 0 0 {name=l86 lab=clk_b}
-C {devices/lab_pin.sym} 2180 -320 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 2140 -350 0 0 {name=l86 lab=undecided}
+C {devices/lab_pin.sym} 2180 -320 0 1 {name=l87 lab=keep_n}
 C {devices/lab_pin.sym} 2180 -350 0 1 {name=l88 lab=vss}
-T {clears in reset} 2100 -300 0 0 0.2 0.2 {}
+T {holds low until either flag rises} 2100 -300 0 0 0.2 0.2 {}
 T {tail cut} 1760 -60 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 50 0 0 {name=M26 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -263,7 +265,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 -1180 0 1 {name=l105 lab=vdda}
-C {devices/lab_pin.sym} 2680 -1150 0 0 {name=l106 lab=decided_n}
+C {devices/lab_pin.sym} 2680 -1150 0 0 {name=l106 lab=latch_qb}
 C {devices/lab_pin.sym} 2720 -1120 0 1 {name=l107 lab=nor_q_mid}
 C {devices/lab_pin.sym} 2720 -1150 0 1 {name=l108 lab=vdda}
 T {minimum} 2640 -1100 0 0 0.2 0.2 {}
@@ -272,7 +274,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2720 -930 0 1 {name=l109 lab=nor_q_mid}
-C {devices/lab_pin.sym} 2680 -900 0 0 {name=l110 lab=latch_qb}
+C {devices/lab_pin.sym} 2680 -900 0 0 {name=l110 lab=decided_n}
 C {devices/lab_pin.sym} 2720 -870 0 1 {name=l111 lab=latch_q}
 C {devices/lab_pin.sym} 2720 -900 0 1 {name=l112 lab=vdda}
 T {minimum} 2640 -850 0 0 0.2 0.2 {}
@@ -299,7 +301,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3080 -1180 0 1 {name=l121 lab=vdda}
-C {devices/lab_pin.sym} 3040 -1150 0 0 {name=l122 lab=decided_p}
+C {devices/lab_pin.sym} 3040 -1150 0 0 {name=l122 lab=latch_q}
 C {devices/lab_pin.sym} 3080 -1120 0 1 {name=l123 lab=nor_qb_mid}
 C {devices/lab_pin.sym} 3080 -1150 0 1 {name=l124 lab=vdda}
 T {minimum} 3000 -1100 0 0 0.2 0.2 {}
@@ -308,7 +310,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3080 -930 0 1 {name=l125 lab=nor_qb_mid}
-C {devices/lab_pin.sym} 3040 -900 0 0 {name=l126 lab=latch_q}
+C {devices/lab_pin.sym} 3040 -900 0 0 {name=l126 lab=decided_p}
 C {devices/lab_pin.sym} 3080 -870 0 1 {name=l127 lab=latch_qb}
 C {devices/lab_pin.sym} 3080 -900 0 1 {name=l128 lab=vdda}
 T {minimum} 3000 -850 0 0 0.2 0.2 {}
@@ -349,3 +351,58 @@ C {devices/lab_pin.sym} 3580 -900 0 0 {name=l142 lab=latch_qb}
 C {devices/lab_pin.sym} 3620 -870 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 3620 -900 0 1 {name=l144 lab=vss}
 T {few fF load} 3540 -850 0 0 0.2 0.2 {}
+T {flag hold and clear} 1760 440 0 0 0.5 0.5 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 550 0 0 {name=M38 W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 520 0 1 {name=l149 lab=keep_p}
+C {devices/lab_pin.sym} 1780 550 0 0 {name=l150 lab=inn}
+C {devices/lab_pin.sym} 1820 580 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 1820 550 0 1 {name=l152 lab=vss}
+T {long, from vcm: weaker than M19 once it turns on} 1740 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 550 0 0 {name=M39 W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2180 520 0 1 {name=l153 lab=keep_n}
+C {devices/lab_pin.sym} 2140 550 0 0 {name=l154 lab=inn}
+C {devices/lab_pin.sym} 2180 580 0 1 {name=l155 lab=vss}
+C {devices/lab_pin.sym} 2180 550 0 1 {name=l156 lab=vss}
+T {long, from vcm: weaker than M21 once it turns on} 2100 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 550 0 0 {name=M40 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2540 520 0 1 {name=l157 lab=decided_p}
+C {devices/lab_pin.sym} 2500 550 0 0 {name=l158 lab=clk_buf}
+C {devices/lab_pin.sym} 2540 580 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 2540 550 0 1 {name=l160 lab=vdda}
+T {minimum: fast clear, gate rises in eval} 2460 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2880 550 0 0 {name=M41 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2900 520 0 1 {name=l161 lab=decided_n}
+C {devices/lab_pin.sym} 2860 550 0 0 {name=l162 lab=clk_buf}
+C {devices/lab_pin.sym} 2900 580 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 2900 550 0 1 {name=l164 lab=vdda}
+T {minimum: fast clear, gate rises in eval} 2820 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l165 lab=decided_p}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l166 lab=decided_n}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l167 lab=vss}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l168 lab=vss}
+T {holds the loser at the decision kick} 1740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 800 0 0 {name=M43 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2180 770 0 1 {name=l169 lab=decided_n}
+C {devices/lab_pin.sym} 2140 800 0 0 {name=l170 lab=decided_p}
+C {devices/lab_pin.sym} 2180 830 0 1 {name=l171 lab=vss}
+C {devices/lab_pin.sym} 2180 800 0 1 {name=l172 lab=vss}
+T {holds the loser at the decision kick} 2100 850 0 0 0.2 0.2 {}
