@@ -297,10 +297,12 @@ device mb3n nfet_01v8 0.84 0.15 0
 device mmn nfet_01v8_lvt 4 0.15 0
 device mdn nfet_01v8_lvt 2.4 0.15 0
 
-# Row-wide rails keep the same index in every cell: vss, vdda, vin, the gates in A; vss, vref, vin, the gates in B.
+# Row-wide rails keep the same index in every cell: vss, vdda, vin, the gates in A; vss, vref, smp_p,
+# vin, the other gates in B. smp_p runs between vref and vin, because beside up_p the vref switch's
+# edges kicked branch 7's sampling gate 0.19 V above vdda at ff_hot.
 set slice_rails {
     A {vss 0 vdda 1 vin 2 smp_n 3 tg_p 4 tg_n 5 bot 6}
-    B {vss 0 vref 1 vin 2 smp_p 3 up_p 4 dn_n 5 bot 6}
+    B {vss 0 vref 1 smp_p 2 vin 3 up_p 4 dn_n 5 bot 6}
 }
 # The top and vcm rails and their join columns sit next to the quiet supplies, apart from every
 # switching net: a vcm rail beside gate_p took 9 fC from its edge just as the switch opened and left
@@ -582,9 +584,9 @@ set vss_a [row_rail A 0 $rail_left $row_end]
 set vss_b [row_rail B 0 $rail_left $row_end]
 set vdda_a [row_rail A 1 $rail_left $row_end]
 set vin_a [row_rail A 2 $rail_left $slices_end]
-set vin_b [row_rail B 2 $rail_left $slices_end]
+set vin_b [row_rail B 3 $rail_left $slices_end]
 set vref_b [row_rail B 1 $rail_left $slices_end]
-set gate_rails {smp_n {A 3} tg_p {A 4} tg_n {A 5} smp_p {B 3} up_p {B 4} dn_n {B 5}}
+set gate_rails {smp_n {A 3} tg_p {A 4} tg_n {A 5} smp_p {B 2} up_p {B 4} dn_n {B 5}}
 foreach branch $branches {
     lassign [dict get $group_span $branch] x1 x2
     dict for {gate spot} $gate_rails {
