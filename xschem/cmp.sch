@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 1100 -270 0 1 {name=l147 lab=inn}
 C {devices/lab_pin.sym} 1100 -300 0 1 {name=l148 lab=vss}
 T {tail to vcm in reset} 1020 -250 0 0 0.2 0.2 {}
 T {latch} -40 -1260 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1150 0 0 {name=M8 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1150 0 0 {name=M8 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 20 -1180 0 1 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} -20 -1150 0 0 {name=l22 lab=out_n}
 C {devices/lab_pin.sym} 20 -1120 0 1 {name=l23 lab=out_p}
 C {devices/lab_pin.sym} 20 -1150 0 1 {name=l24 lab=vdda}
-T {lvt: shallow common-mode dip} -60 -1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -1150 0 0 {name=M9 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt, shallow dip; W 3 holds the winner in reset} -60 -1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 -1150 0 0 {name=M9 W=3 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 380 -1180 0 1 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 340 -1150 0 0 {name=l26 lab=out_p}
 C {devices/lab_pin.sym} 380 -1120 0 1 {name=l27 lab=out_n}
 C {devices/lab_pin.sym} 380 -1150 0 1 {name=l28 lab=vdda}
-T {WL 1 um2 floor} 300 -1100 0 0 0.2 0.2 {}
+T {matches M8} 300 -1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -900 0 0 {name=M6 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -36,3 +36,10 @@ The flags still dip by about 13 mV for a moment at the decision and at reset, wh
 take the coupled charge. The remaining miss at ff_hot is not in the flags. At the start of reset
 the loser's precharge pushes the winning output (out_n or out_p) to about 1.98 V while the flag
 beside it is at 0 V, so M19/M21 see a gate-drain voltage just over 1.95 V on the 1.9 V supply.
+
+The first cut left M19/M21 1.966 V from gate to drain at ff_hot, because the loser's rise in reset
+coupled through the latch PMOS into the winner and pushed it about 80 mV above vdda. Neither an
+output equaliser nor a wider or longer precharge, nor a slower fall of clk_buf, cured it. A wider
+latch PMOS did: it holds the winner at vdda while the loser rises. M8/M9 at W = 3 um give a
+margin of 6.8 mV at ff_hot, 64.6 at tt and 82.2 at ss_cold (W = 1, 1.5, 2 and 4 gave -18.5, -11.9,
+-5.6 and +5.1 mV at ff_hot), with 0.4 mV decided in 91 ns at ss_cold and 0.81 fC of kick at ff_hot.
