@@ -300,8 +300,11 @@ device mdn nfet_01v8_lvt 2.4 0.15 0
 # Row-wide rails keep the same index in every cell: vss, vdda, vin, the gates in A; vss, vref, smp_p,
 # vin, the other gates in B. smp_p runs between vref and vin, because beside up_p the vref switch's
 # edges kicked branch 7's sampling gate 0.19 V above vdda at ff_hot.
+# Every slice's top and topk columns cross the row A rails, and smp_n falls after rst has opened,
+# which put about 1.9 fC on the floating top (+4.5 mV of 5-bit offset at ff_hot). smp_p rises at the
+# same time, so it gets a second rail in row A, crossed by the same columns, to cancel it.
 set slice_rails {
-    A {vss 0 vdda 1 vin 2 smp_n 3 tg_p 4 tg_n 5 bot 6}
+    A {vss 0 vdda 1 vin 2 smp_n 3 smp_p 4 tg_p 5 tg_n 6 bot 7}
     B {vss 0 vref 1 smp_p 2 vin 3 up_p 4 dn_n 5 bot 6}
 }
 # The top and vcm rails and their join columns sit next to the quiet supplies, apart from every
@@ -325,7 +328,7 @@ set slice_width [switch_cell slice {
         {mr vref bot up_p vref 0.5}
         {mg vss bot dn_n vss 0.5}
     }
-} $slice_rails {topk top} {bot down} $cell_height]
+} $slice_rails {topk top} {smp_p both bot down} $cell_height]
 
 set rst_width [switch_cell rst {
     A {
@@ -586,13 +589,14 @@ set vdda_a [row_rail A 1 $rail_left $row_end]
 set vin_a [row_rail A 2 $rail_left $slices_end]
 set vin_b [row_rail B 3 $rail_left $slices_end]
 set vref_b [row_rail B 1 $rail_left $slices_end]
-set gate_rails {smp_n {A 3} tg_p {A 4} tg_n {A 5} smp_p {B 2} up_p {B 4} dn_n {B 5}}
+set gate_rails {smp_n {A 3} tg_p {A 5} tg_n {A 6} smp_p {B 2} up_p {B 4} dn_n {B 5}}
 foreach branch $branches {
     lassign [dict get $group_span $branch] x1 x2
     dict for {gate spot} $gate_rails {
         dict set gate_y $gate$branch [row_rail {*}$spot [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]]
         dict set gate_x $gate$branch [expr {($x1 + $x2) / 2}]
     }
+    row_rail A 4 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]
 }
 
 # vss and vin rails of the two blocks tied at the left end; the dummy ring dropped onto vss

@@ -29,10 +29,11 @@ ss_cold   148 mV (smp_p)  46 mV (up_p)    0.201 V
 ff_hot    191 mV (smp_p)  35 mV (dn_n)    0.003 V
 ========  ==============  ==============  ==========
 
-The row drv_device_margin holds the margin at every corner. The remaining overshoot is smp_p of
-branch 7, kicked by up_p next to it when the vref switch opens. It stresses no device of the
-driver, because the smp_p stage is thick oxide, but with vin near 0 V the slice's sampling PMOS
-would see up to 2.09 V from gate to source at ff_hot, so it still needs a fix. A 3 um MSPP brings
-it to 118 mV at ff_hot for 13 fJ more a frame; a slower up_p rise or a shield between the two
-nets in the drive row are the other ways. The ff_hot margin of 3 mV is set by dn_b of the one-slice driver on 0.5 ns dn
-edges.
+The row drv_device_margin holds the margin at every corner. The remaining overshoot was smp_p of
+branch 7, kicked by up_p next to it when the vref switch opens (8.1 fF), which would give the
+slice's sampling PMOS up to 2.09 V from gate to source at ff_hot with vin near 0 V. The switch
+row's smp_p rail now runs between vref and vin (layout/cdac.tcl), which leaves 0.4 fF to up_p.
+The largest excursion over the driver bench at ff_hot is then 73 mV above vdda (up_p of the
+one-slice driver on 0.5 ns edges) and smp_p of branch 7 stays within 42 mV, so the sampling
+PMOS sees at most 1.94 V. The ff_hot margin of 3 mV is set by dn_b of the one-slice driver on
+0.5 ns dn edges.
