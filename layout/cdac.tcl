@@ -298,11 +298,14 @@ device mmn nfet_01v8_lvt 4 0.15 0
 device mdn nfet_01v8_lvt 2.4 0.15 0
 
 # Row-wide rails keep the same index in every cell: vss, vdda, vin, the gates in A; vss, vref, smp_p,
-# vin, the other gates in B. smp_p runs between vref and vin, because beside up_p the vref switch's
-# edges kicked branch 7's sampling gate 0.19 V above vdda at ff_hot.
+# vin, the other gates in B.
+#
+# In B, smp_p runs between vref and vin, because beside up_p the vref switch's edges kicked branch
+# 7's sampling gate 0.19 V above vdda at ff_hot.
+#
 # Every slice's top and topk columns cross the row A rails, and smp_n falls after rst has opened,
 # which put about 1.9 fC on the floating top (+4.5 mV of 5-bit offset at ff_hot). smp_p rises at the
-# same time, so it gets a second rail in row A, crossed by the same columns, to cancel it.
+# same time, so it gets a second rail in A beside smp_n's, crossed by the same columns, to cancel it.
 set slice_rails {
     A {vss 0 vdda 1 vin 2 smp_n 3 smp_p 4 tg_p 5 tg_n 6 bot 7}
     B {vss 0 vref 1 smp_p 2 vin 3 up_p 4 dn_n 5 bot 6}
