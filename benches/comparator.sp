@@ -112,7 +112,10 @@ Cq q 0 2f
 * Every run starts with q = 0, so a decision for 1 writes the latch and one for 0 holds it.
 .ic v(xcmp.latch_q)=0 v(xcmp.latch_qb)={vdd}
 
-.option reltol=1e-4
+* At a 1 ns step the trapezoidal rule rings by tens of mV on the latch nodes, which the device-voltage
+* check would read as overstress. Gear does not, and gave the figures of a 0.2 ns trapezoidal run
+* within 0.5 mV of margin and 0.03 fC of kick at a quarter of its CPU time.
+.option reltol=1e-4 method=gear
 
 .control
 set noaskquit
@@ -163,10 +166,7 @@ while run_index lt last
   end
   alterparam step = $&x
   reset
-
-  * At a 1 ns step the trapezoidal rule rings by tens of mV on the latch nodes, which the
-  * device-voltage check below would read as overstress.
-  tran 0.2n $&t_end
+  tran 1n $&t_end
   rusage time
 
   * device voltages and the flags' range over the whole run

@@ -43,3 +43,8 @@ output equaliser nor a wider or longer precharge, nor a slower fall of clk_buf, 
 latch PMOS did: it holds the winner at vdda while the loser rises. M8/M9 at W = 3 um give a
 margin of 6.8 mV at ff_hot, 64.6 at tt and 82.2 at ss_cold (W = 1, 1.5, 2 and 4 gave -18.5, -11.9,
 -5.6 and +5.1 mV at ff_hot), with 0.4 mV decided in 91 ns at ss_cold and 0.81 fC of kick at ff_hot.
+
+The comparator bench runs with Gear integration at its 1 ns step, because the trapezoidal rule
+rang by tens of mV on the latch nodes there, which the margin check reads as overstress. A 0.2 ns
+trapezoidal run gave the same figures within 0.5 mV of margin and 0.03 fC of kick, at four times
+the CPU time.
