@@ -17,8 +17,7 @@ and turn off at the start of evaluation by a rising gate, which pushes the flags
 M20/M22, gated by `undecided`, hold both flags low through the long limiters M38/M39 until one of
 them rises, and the cross-coupled M42/M43 then hold the losing flag low. The flag-gated PMOS of the
 SR latch moved next to the output. The comparator bench now checks every 1.8 V device of cmp after
-each run (scripts/margins.tcl) and steps at 0.2 ns, because at 1 ns the trapezoidal rule rang by
-tens of mV on the latch nodes.
+each run (scripts/margins.tcl).
 
 The table gives the lowest flag voltage and the least device margin over all runs of the
 comparator bench on the schematic, both circuits measured with the new bench
