@@ -46,8 +46,8 @@ foreach name {cdac cdac_wired} {
     outcome "$name.spice is what cdac.tcl writes" $same
 }
 
-# The configurations and the offset known-answer runs go on side by side, so that no core idles
-# while one of them finishes its last runs.
+# The configurations and the known-answer runs go on side by side, so that no core idles while one
+# of them finishes its last runs.
 # Each run writes to its own log, so that none stalls on a full pipe while another is read; the
 # pipe carries only the exit code.
 proc start {log args} {
@@ -75,9 +75,10 @@ foreach test {offset agree} {
 }
 set runs {}
 # Side by side on eight cores: torbit has the offset bench's 90 runs, the others a few runs each,
-# and more runs than cores at once cost CPU time in cache and switching.
+# beside the offset known answer's two and the agree known answer's one, and more runs than cores
+# at once cost CPU time in cache and switching.
 foreach config $argv {
-    set cores [expr {[file tail $config] eq "torbit.toml" ? 6 : 1}]
+    set cores [expr {[file tail $config] eq "torbit.toml" ? 5 : 1}]
     dict set runs $config [start build/[file rootname [file tail $config]].log signoff run -j $cores $config]
 }
 
