@@ -272,6 +272,7 @@ foreach net tg_n7 tg_p7 smp_n7 smp_p7 up_p7 dn_n7 tg_n0 tg_p0 smp_n0 smp_p0 up_p
 end
 echo overshoot_mv = $&overshoot_mv
 echo undershoot_mv = $&undershoot_mv
+rusage time
 quit 0
 .endc
 

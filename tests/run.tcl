@@ -78,7 +78,7 @@ set runs {}
 # beside the offset known answer's two and the agree known answer's one, and more runs than cores
 # at once cost CPU time in cache and switching.
 foreach config $argv {
-    set cores [expr {[file tail $config] eq "torbit.toml" ? 5 : 1}]
+    set cores [expr {[file tail $config] eq "torbit.toml" ? 4 : 1}]
     dict set runs $config [start build/[file rootname [file tail $config]].log signoff run -j $cores $config]
 }
 
