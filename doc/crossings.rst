@@ -36,13 +36,15 @@ is the torbit configuration with these corners added):
      - 70 C
      - high
 
-The benches were the comparator bench (kick, decision and regeneration on the 5-bit array of
-schematic slices), the driver bench (one-slice and eight-slice drivers over two 8-bit frames),
-the droop bench (core with the extracted array) and the dc bench (whole converter with its logic,
-extracted array). The run was made on 2026-12-25 with the circuits and benches of commit 62fbd81
-(those of its CI run: the 16-device slice driver, the reset switch's moved rails and retrimmed
-dummies, and the dropped branches' bottoms on gnd).
-Every row held at every crossing, so no block was mended and no crossing row was added.
+The benches were the comparator bench (kick, decision, regeneration and device margins on the
+5-bit array of schematic slices), the driver bench (one-slice and eight-slice drivers over two
+8-bit frames at 5 ns and 0.5 ns input edges, with device margins and the interlock), the droop
+bench (core with the extracted array) and the dc bench (whole converter with its logic, extracted
+array). The run was made on 2026-12-25 with the circuits and benches of commit 3188bd0 (the
+comparator with held flags and W = 3 um latch PMOS, the 20-device slice driver with its delayed
+sampling stage, the cut-off branches open at both plates and the switch row with its second
+smp_p rail). Every row held at every crossing, so no block was mended and no crossing row was
+added.
 
 .. list-table::
    :header-rows: 1
@@ -53,42 +55,57 @@ Every row held at every crossing, so no block was mended and no crossing row was
      - ss_passives_low
      - ff_passives_high
    * - comparator kick, net (fC)
-     - 0.31
-     - 0.43
-     - 0.19
-     - 0.55
+     - 0.37
+     - 0.38
+     - 0.27
+     - 0.50
    * - comparator decision, 0.4 mV (ns)
-     - 77.4
-     - 40.2
-     - 77.5
-     - 27.2
+     - 90.8
+     - 47.1
+     - 90.9
+     - 31.9
    * - regeneration time constant (ns)
-     - 1.50
-     - 1.19
-     - 1.50
-     - 0.87
+     - 1.57
+     - 1.31
+     - 1.55
+     - 0.79
    * - comparator energy (fJ a decision)
-     - 115
-     - 146
-     - 116
-     - 203
+     - 155
+     - 177
+     - 155
+     - 233
+   * - least device margin, cmp (mV)
+     - 83.6
+     - 74.6
+     - 83.1
+     - 6.5
    * - break-before-make gap (ns)
-     - 0.51
-     - 0.44
-     - 0.51
-     - 0.48
+     - 0.29
+     - 0.23
+     - 0.29
+     - 0.25
    * - sampling TGs open after reset (ns)
-     - 9.4
-     - 7.7
-     - 9.4
-     - 5.8
+     - 11.2
+     - 7.6
+     - 11.2
+     - 6.1
+   * - least device margin, drv (mV)
+     - 201.1
+     - 204.6
+     - 201.1
+     - 3.2
+   * - interlock, both switches open (V to spare)
+     - 0.40
+     - 0.40
+     - 0.40
+     - 0.40
    * - slice driver energy, mean of nine (fJ a frame)
-     - 216
-     - 240
-     - 216
-     - 326
+     - 276
+     - 309
+     - 277
+     - 411
    * - droop (8-bit LSB)
-     - 0.045
+     - 0.044
      - 0.053
      - 0.051
      - 0.047
@@ -98,10 +115,10 @@ Every row held at every crossing, so no block was mended and no crossing row was
      - 0
      - 0
    * - top plate to the nearer rail (mV)
-     - 343.4
-     - 342.9
-     - 360.1
-     - 478.1
+     - 377.8
+     - 351.9
+     - 394.1
+     - 484.9
    * - codes after a mode drop (LSB)
      - 0
      - 0
@@ -110,4 +127,5 @@ Every row held at every crossing, so no block was mended and no crossing row was
 
 The dc error is 0 LSB at every crossing. An earlier run of these crossings, with the dc bench at
 ngspice's default tolerance, gave 1 LSB at three of them, which came from the solver
-(doc/failures/schematic_dc_codes.rst). The offset row was not run at the crossings.
+(doc/failures/schematic_dc_codes.rst). The offset, sampling and cut-off rows were not run at the
+crossings.
