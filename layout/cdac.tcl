@@ -599,7 +599,7 @@ foreach branch $branches {
         dict set gate_y $gate$branch [row_rail {*}$spot [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]]
         dict set gate_x $gate$branch [expr {($x1 + $x2) / 2}]
     }
-    row_rail A 4 [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]
+    row_rail A [dict get $slice_rails A smp_p] [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]
 }
 
 # vss and vin rails of the two blocks tied at the left end; the dummy ring dropped onto vss
