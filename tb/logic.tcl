@@ -1,5 +1,6 @@
 # Logic bench: the self-checking bench of the chip-level model and the reset test of sar_ctrl,
-# both in Icarus. Prints failures, checks, unknown_outputs (en low at power-up) and
+# both in Icarus. Prints failures, checks, first_frame_failures (the first two frames after en
+# rises two clk_bit rises before clk_samp), unknown_outputs (en low at power-up) and
 # unknown_outputs_en_high; exits 1 if either bench can't run.
 #
 # tclsh tb/logic.tcl ?folder?     (default: $SIGNOFF_DIR, else build/logic)
@@ -73,6 +74,10 @@ set checks [figure $output checks]
 if {$checks == 0} {
     fail "the bench made no check"
 }
+set first_frame_failures [figure $output first_frame_failures]
+if {[figure $output first_frame_checks] == 0} {
+    fail "the bench made no check on a first frame after a late enable"
+}
 
 # reset test
 set reset [file join $folder sar_ctrl_reset.vvp]
@@ -105,6 +110,7 @@ if {$unknown_high > 0} {
 
 puts "failures = $failures"
 puts "checks = $checks"
+puts "first_frame_failures = $first_frame_failures"
 puts "unknown_outputs = $unknown"
 puts "unknown_outputs_en_high = $unknown_high"
 

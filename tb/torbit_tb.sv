@@ -1,8 +1,9 @@
 // Self-checking bench of the chip-level model with ideal core parameters. Frames run in every
 // mode, with sel set in every form and changed at the edges either side of its latch edge, through
-// mode changes both ways and through en dropped at several points of a frame, with vin at code
-// centres so that an ideal core gives exactly the ideal code. The switch outputs are checked against
-// a reference that follows only the pins. Each check that fails is reported and counted.
+// mode changes both ways, through en dropped at several points of a frame and through en raised
+// just two clk_bit rises before clk_samp in every mode, with vin at code centres so that an ideal
+// core gives exactly the ideal code. The switch outputs are checked against a reference that follows
+// only the pins. Each check that fails is reported and counted.
 
 `timescale 1ns / 1ps
 
@@ -26,12 +27,21 @@ module torbit_tb;
     int failures = 0;
     int checks = 0;
 
+    // checks made in the first two frames after en rises two clk_bit rises before clk_samp
+    bit first_frames = 1'b0;
+    int first_frame_failures = 0;
+    int first_frame_checks = 0;
+
     initial $timeformat(-9, 3, "", 0);
 
     task automatic check(input bit ok, input string what);
         checks++;
+        if (first_frames)
+            first_frame_checks++;
         if (!ok) begin
             failures++;
+            if (first_frames)
+                first_frame_failures++;
             $display("fail at %0t ns: %s", $realtime, what);
         end
     endtask
@@ -404,7 +414,25 @@ module torbit_tb;
         en = 1'b1;
     endtask
 
+    // Enables lead_ns before a clk_samp rise, with the first frame's input and sel applied about
+    // 7 us earlier. Any lead from 1.5 to 2.5 us puts exactly two clk_bit rises between en and clk_samp,
+    // the least after which the first frame must still convert in its own mode.
+    task automatic raise_en_late(input int index, input int lead_ns);
+        if (plan_when[index] != SETTLED)
+            bench_error("the first frame after enabling must have settled sel");
+        if (lead_ns <= 1_500 || lead_ns > 2_500)
+            bench_error($sformatf("a lead of %0d ns does not give two clk_bit rises", lead_ns));
+        @(negedge clk_samp);
+        #100;
+        apply(index);
+        #(FRAME_NS - 1_000 - 100 - lead_ns);
+        standby = 1'b0;
+        en = 1'b1;
+        first_frames = 1'b1;
+    endtask
+
     int segment_end [$];
+    int late_lead [$];
 
     initial begin
         // every mode with one sel bit set, codes from both ends and the middle
@@ -465,6 +493,28 @@ module torbit_tb;
         plan(one_hot(7), 70);
         plan(one_hot(4), 12);
         plan(one_hot(8), 250);
+        segment_end.push_back(plan_sel.size() - 1);
+
+        // en raised two clk_bit rises before clk_samp, on a clk_bit fall in every mode and 0.1 us
+        // either side of a rise in 5-bit mode. Each group starts with the frame that en cuts short,
+        // in another mode, and its first frame is at code 0, whose lower dout bits must be 0.
+        for (int bits = 3; bits <= 8; bits++) begin
+            plan(other_mode(one_hot(bits)), 100);
+            plan(one_hot(bits), 0);
+            plan(one_hot(bits), (1 << bits) - 2);
+            segment_end.push_back(plan_sel.size() - 1);
+            late_lead.push_back(2_000);
+        end
+        plan(one_hot(8), 200);
+        plan(one_hot(5), 0);
+        plan(one_hot(5), 19);
+        segment_end.push_back(plan_sel.size() - 1);
+        late_lead.push_back(2_400);
+        plan(one_hot(8), 50);
+        plan(one_hot(5), 0);
+        plan(one_hot(5), 31);
+        segment_end.push_back(plan_sel.size() - 1);
+        late_lead.push_back(1_600);
 
         // enable between frames
         apply(0);
@@ -483,7 +533,14 @@ module torbit_tb;
         @(negedge clk_samp);
         #2_499 drop_en();
         raise_en(segment_end[2] + 2);
-        run_frames(segment_end[2] + 2, plan_sel.size() - 1);
+        run_frames(segment_end[2] + 2, segment_end[3]);
+
+        for (int group = 0; group < late_lead.size(); group++) begin
+            #3_000 drop_en();
+            raise_en_late(segment_end[3 + group] + 2, late_lead[group]);
+            run_frames(segment_end[3 + group] + 2, segment_end[4 + group]);
+            first_frames = 1'b0;
+        end
 
         end_window();
         if (!standby_seen)
@@ -492,6 +549,8 @@ module torbit_tb;
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
+        $display("first_frame_checks = %0d", first_frame_checks);
+        $display("first_frame_failures = %0d", first_frame_failures);
         $finish;
     end
 
