@@ -96,11 +96,17 @@ module sar_ctrl (
     assign last_read  = busy & ~|next_trial;
     assign mode_open  = !clk_samp && !armed && (!busy || last_read);
 
+    // Mode masks. While run is low they follow sel on every edge, because the edge on which run
+    // rises may be the last one before clk_samp, which leaves mode_open no edge to load them.
+    always_ff @(posedge clk_bit)
+        if (!run || mode_open) begin
+            tried <= trial_mask(sel);
+            used  <= array_mask(trial_mask(sel));
+        end
+
     // Sequencer
     always_ff @(posedge clk_bit or negedge run)
         if (!run) begin
-            used   <= 8'hff;
-            tried  <= 8'hff;
             conn   <= 8'hff;
             armed  <= 1'b0;
             busy   <= 1'b0;
@@ -112,11 +118,6 @@ module sar_ctrl (
             done   <= 1'b0;
         end else begin
             done <= 1'b0;
-
-            if (mode_open) begin
-                tried <= trial_mask(sel);
-                used  <= array_mask(trial_mask(sel));
-            end
 
             if (clk_samp) begin
                 conn   <= used;
@@ -162,6 +163,6 @@ module sar_ctrl (
         if (run)
             dn = clk_samp ? {1'b0, conn & ~used} : dn_reg;
         else
-            dn = {9{idle_settled}} & {1'b1, used & conn};
+            dn = {9{idle_settled}};
 
 endmodule

@@ -403,32 +403,24 @@ module torbit_tb;
         check(done_count == done_before_en, "done while en was low");
     endtask
 
-    // Enables 0.6 us after a sampling instant, with the next frame's input applied.
-    task automatic raise_en(input int index);
+    // Applies the next frame's input and sel 0.1 us after a sampling instant and enables then, or
+    // lead_ns before the next clk_samp rise. Any lead from 1.5 to 2.5 us puts exactly two clk_bit
+    // rises between en and clk_samp, the least after which the first frame must still convert in
+    // its own mode.
+    task automatic raise_en(input int index, input int lead_ns = 0);
         if (plan_when[index] != SETTLED)
             bench_error("the first frame after enabling must have settled sel");
-        @(negedge clk_samp);
-        #100;
-        apply(index);
-        standby = 1'b0;
-        en = 1'b1;
-    endtask
-
-    // Enables lead_ns before a clk_samp rise, with the first frame's input and sel applied about
-    // 7 us earlier. Any lead from 1.5 to 2.5 us puts exactly two clk_bit rises between en and clk_samp,
-    // the least after which the first frame must still convert in its own mode.
-    task automatic raise_en_late(input int index, input int lead_ns);
-        if (plan_when[index] != SETTLED)
-            bench_error("the first frame after enabling must have settled sel");
-        if (lead_ns <= 1_500 || lead_ns > 2_500)
+        if (lead_ns != 0 && (lead_ns <= 1_500 || lead_ns > 2_500))
             bench_error($sformatf("a lead of %0d ns does not give two clk_bit rises", lead_ns));
         @(negedge clk_samp);
         #100;
         apply(index);
-        #(FRAME_NS - 1_000 - 100 - lead_ns);
+        if (lead_ns != 0) begin
+            #(FRAME_NS - 1_000 - 100 - lead_ns);
+            first_frames = 1'b1;
+        end
         standby = 1'b0;
         en = 1'b1;
-        first_frames = 1'b1;
     endtask
 
     int segment_end [$];
@@ -537,7 +529,7 @@ module torbit_tb;
 
         for (int group = 0; group < late_lead.size(); group++) begin
             #3_000 drop_en();
-            raise_en_late(segment_end[3 + group] + 2, late_lead[group]);
+            raise_en(segment_end[3 + group] + 2, late_lead[group]);
             run_frames(segment_end[3 + group] + 2, segment_end[4 + group]);
             first_frames = 1'b0;
         end
