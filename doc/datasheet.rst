@@ -104,7 +104,8 @@ and starts the next trial, and the comparator is clocked while clk_bit is low. I
 rises at k0 + N + 1 us, 0.5 + N us after the sampling instant, and lower bits of dout are 0. The ideal
 code is min(floor(vin 2^N / vref), 2^N - 1). sel is taken on the clk_bit edges between a frame's
 done and the next rise of clk_samp, so a new mode applies from the next frame. When en rises, the
-first full frame after two clk_bit edges converts normally.
+first full frame after two clk_bit edges converts normally, in the mode that sel sets on the
+clk_bit edge before clk_samp rises.
 
 A branch that a new mode drops is parked in that mode's first tracking phase (bottom on gnd, top
 held at vcm) and is then cut off at both plates until a mode uses it again, when the next tracking
@@ -131,7 +132,8 @@ and cap high) and ff_hot (ff, 1.9 V, 70 C, res and cap low) unless it names a co
 says whether a figure comes from the extracted array (capacitance-only extraction of the drawn
 array, with the slice drivers and the comparator as schematics), from the schematic array, or
 from the real-number model, whose parameters the model bench measures on the extracted array and
-the comparator at the same corner. All figures come from the CI run of 3188bd0.
+the comparator at the same corner. All figures come from the CI run of c316ce0, in which every
+analog and model figure came out as in the run of 3188bd0.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +208,7 @@ the comparator at the same corner. All figures come from the CI run of 3188bd0.
      - model
    * - logic_bench
      - 0 failures
-     - 0 of 429 checks
+     - 0 of 597 checks
      - Icarus, model/torbit.sv
    * - logic_reset
      - 0 unknown outputs
@@ -218,11 +220,11 @@ the comparator at the same corner. All figures come from the CI run of 3188bd0.
      - OpenROAD flow, sky130_fd_sc_hd
    * - flow_setup
      - >= 0 ns, slow and fast
-     - 56.47 ns
+     - 56.21 ns
      - OpenROAD flow
    * - flow_hold
      - >= 0 ns, slow and fast
-     - 0.107 ns
+     - 0.129 ns
      - OpenROAD flow
    * - flow_derate
      - >= 5 %
@@ -236,6 +238,10 @@ the comparator at the same corner. All figures come from the CI run of 3188bd0.
      - <= 1 LSB
      - 0 LSB at every corner
      - extracted array, dc bench
+   * - logic_first_frame (project)
+     - 0 failures
+     - 0, first two frames after en rises two clk_bit rises before clk_samp, every mode
+     - Icarus, model/torbit.sv
    * - cutoff_charge (project)
      - <= 2 fC a frame
      - 0.97 fC (ff_hot)

@@ -279,6 +279,12 @@ covers it. Status is as of the last CI run named in the README.
      - area set from the first drawn driver; the comparator right of the array above sw_rst.
      - the macro's area figure
      - open: the drivers and the comparator are not drawn yet
+   * - R28
+     - en two clk_bit rises ahead of clk_samp: first frame converted at 8 bits whatever sel said.
+     - wrong first code, cut-off branches used
+     - masks follow sel while run is low (doc/failures/logic_first_frame_late_enable.rst).
+     - logic bench, row logic_first_frame
+     - fixed (CI run of c316ce0)
 
 Considered and not taken: a held reference node beside the top plate for the comparator, to make
 feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion

@@ -25,9 +25,11 @@ rails without a negative supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit 3188bd0 at a path with
+The figures below come from one run of `.ci/run` in a clean clone of commit c316ce0 at a path with
 capital letters on 2026-12-25 (8 cores), whose circuits, benches and tests are those of this
-commit; later commits change only documents, plots and `signoff/pending`. The datasheet
+commit; later commits change only documents, plots and `signoff/pending`. Every analog and model
+figure came out as in the run of 3188bd0 before it. The transistor benches enable six or more
+clk_bit rises ahead of clk_samp, where the logic's change alters no switch control. The datasheet
 (`doc/datasheet.rst`) gives the same table with its plots. Every torbit row simulates the
 extracted array (capacitance-only extraction of `layout/cdac.tcl`) with the slice drivers and
 the comparator as schematics; `signoff/schematic.toml` holds the dc row on the schematic array
@@ -52,11 +54,11 @@ array and the comparator at the same corner and sample.
 | model_agreement | <= 1 LSB | 0 LSB at every corner, 16 inputs | model against extracted array | met |
 | model_sndr_stretch | >= 48 dB (stretch) | 49.22 dB | model | met, printed only |
 | model_dnl_stretch | <= 0.3 LSB (stretch) | 0.14 LSB | model | met, printed only |
-| logic_bench | 0 failures | 0 of 429 checks | Icarus, model/torbit.sv | met |
+| logic_bench | 0 failures | 0 of 597 checks | Icarus, model/torbit.sv | met |
 | logic_reset | 0 unknown outputs | 0 with en low at power-up | Icarus, sar_ctrl | met |
 | flow_routed | 0 violations | 0 | OpenROAD flow, sky130_fd_sc_hd | met |
-| flow_setup | >= 0 ns | 56.47 ns (slow corner) | OpenROAD flow | met |
-| flow_hold | >= 0 ns | 0.107 ns (fast corner) | OpenROAD flow | met |
+| flow_setup | >= 0 ns | 56.21 ns (slow corner) | OpenROAD flow | met |
+| flow_hold | >= 0 ns | 0.129 ns (fast corner) | OpenROAD flow | met |
 | flow_derate | >= 5 % | 5 % early and late | OpenROAD flow | met |
 | cdac DRC, LVS | 0 errors, match | 0 errors (KLayout and Magic), LVS match; density and antenna rules not run | extracted array | met |
 
@@ -65,6 +67,7 @@ Project rows:
 | row | limit | figure | source | status |
 |---|---|---|---|---|
 | mode_drop_codes | <= 1 LSB at every corner | 0 LSB at tt, ss_cold and ff_hot | extracted array, dc bench | met |
+| logic_first_frame | 0 failures | 0, in the first two frames after en rises two clk_bit rises before clk_samp, every mode | Icarus, model/torbit.sv | met |
 | droop_schematic | <= 0.25 LSB at ff_hot | 0.075 LSB | schematic array, droop bench | met |
 | cutoff_charge | <= 2 fC a frame | 0.97 fC (ff_hot); 0.023 tt, 0.014 ss_cold | schematic slices of branches 5 to 7, cut-off bench | met |
 | agree_transitions | equal codes | 0 LSB at every corner, 10 inputs | model against extracted array | met |
@@ -111,45 +114,46 @@ figures.
 
 ### CI time
 
-The run of 3188bd0 ended `10 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and
-SIGNOFF OPEN on torbit, open only on slice_power. All four planted faults were caught: the layout
-fault by LVS (cdac), the top TG's well on vref by droop_schematic (18.0 LSB, schematic), the
-swapped comparator sense by logic_bench (58 failures) and the comparator pair of unequal width by
-model_sndr (30.9 to 33.8 dB) in torbit. The swapped sense is a slip in the logic, so the logic
-bench now catches it, where dc_codes_typical took a transistor run of about 3.5 CPU-minutes. The
-run took 1433 s of wall time on 8 cores and 108.3 CPU-minutes (the CPU time of every process that
-the test runner waited for, user and system, as the kernel counts it), within the 120 CPU-minute
-budget, with nothing else running on the machine. torbit runs on four cores and the other two
+The run of c316ce0 ended `10 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
+OPEN on torbit, open only on slice_power. All four planted faults were caught: the layout fault by
+LVS (cdac), the top TG's well on vref by droop_schematic (18.0 LSB, schematic), the swapped
+comparator sense by logic_bench (74 failures) and the comparator pair of unequal width by model_sndr
+(30.9 to 33.8 dB) in torbit. The swapped sense is a slip in the logic, so the logic bench catches
+it, where dc_codes_typical took a transistor run of about 3.5 CPU-minutes. The run took 2426 s of
+wall time on 8 cores and 181.0 CPU-minutes (the CPU time of every process that the test runner
+waited for, user and system, as the kernel counts it), with nothing else running on the machine.
+That is over the 120 CPU-minute budget. The decks are those of the run of 3188bd0, which took 108.3
+CPU-minutes, but the machine of this run is slower: one offset run alone (`signoff sim` at tt, one
+run at a time) takes 71 s here against 41 s there. torbit runs on four cores and the other two
 configurations on one each, beside the known-answer runs of the offset (two cores) and agree
-benches. Each ngspice deck prints its analysis CPU time, and each command bench its own CPU time
-and that of every program it waited for; `scripts/bench_times.tcl` sums them by bench (the kit's
-model parse, about a second a deck, and the fault and known-answer copies are not in the table):
+benches. Each ngspice deck prints its analysis CPU time, and each command bench its own CPU time and
+that of every program it waited for; `scripts/bench_times.tcl` sums them by bench (the kit's model
+parse, about a second a deck, and the fault and known-answer copies are not in the table):
 
 | configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
-| torbit | offset | 90 | 54.8 | 37 |
-| torbit | agree | 3 | 11.9 | 238 |
-| torbit | model | 93 | 9.8 | 6 |
-| torbit | dc | 3 | 8.0 | 160 |
-| schematic | dc | 3 | 7.1 | 142 |
-| torbit | flow | 1 | 2.3 | 139 |
-| torbit | comparator | 3 | 1.1 | 22 |
-| torbit | power | 1 | 1.0 | 57 |
-| torbit | droop | 1 | 0.5 | 30 |
-| schematic | droop | 1 | 0.4 | 25 |
-| torbit | sampling | 3 | 0.4 | 7 |
-| cdac | droop | 1 | 0.3 | 20 |
-| torbit | driver | 3 | 0.2 | 5 |
-| torbit | cutoff | 3 | 0.0 | 1 |
-| torbit | logic | 1 | 0.0 | 1 |
+| torbit | offset | 90 | 94.0 | 63 |
+| torbit | agree | 3 | 20.3 | 406 |
+| torbit | model | 93 | 17.1 | 11 |
+| torbit | dc | 3 | 13.2 | 264 |
+| schematic | dc | 3 | 10.3 | 207 |
+| torbit | flow | 1 | 4.0 | 240 |
+| torbit | power | 1 | 1.7 | 103 |
+| torbit | comparator | 3 | 1.5 | 31 |
+| torbit | droop | 1 | 0.7 | 43 |
+| schematic | droop | 1 | 0.7 | 42 |
+| torbit | sampling | 3 | 0.6 | 11 |
+| cdac | droop | 1 | 0.5 | 30 |
+| torbit | driver | 3 | 0.4 | 7 |
+| torbit | cutoff | 3 | 0.1 | 2 |
+| torbit | logic | 1 | 0.0 | 2 |
 
-CPU time on this machine rises with its load. The first clean-clone run of this change, with
-torbit on five cores beside the same runs, took 132.4 CPU-minutes (offset 43 s a run, dc 212 s);
-alone, one offset run of these circuits takes 41 s, and about 36 s with the slice driver of
-53f4ef4. The agree bench costs 238 s a corner because its transition inputs run at reltol 3e-5
-(about 150 s of it). The dc bench runs at reltol 2e-4, because at the default the comparator
-decided 1 to 2 mV inputs the wrong way (`doc/failures/schematic_dc_codes.rst`), and the offset
-bench at 3e-5 (`doc/offset_bench.rst`).
+CPU time rises with the machine's load as well as its speed. On the machine of the run of 3188bd0
+one offset run alone took 41 s, and about 36 s with the slice driver of 53f4ef4. The agree bench is
+the costliest a corner because its transition inputs run at reltol 3e-5 (about 150 of its 238 s a
+corner in the run of 3188bd0). The dc bench runs at reltol 2e-4, because at the default the
+comparator decided 1 to 2 mV inputs the wrong way (`doc/failures/schematic_dc_codes.rst`), and the
+offset bench at 3e-5 (`doc/offset_bench.rst`).
 
 Torbit has no feedback amplifier and no self-biased block (the analog circuits are switches,
 drivers and a clocked comparator), so no stability or start-up bench applies.
