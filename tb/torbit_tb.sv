@@ -426,6 +426,16 @@ module torbit_tb;
     int segment_end [$];
     int late_lead [$];
 
+    // A group of frames for raise_en with lead_ns: the frame that en cuts short, in another mode,
+    // then two frames in this mode, the first at code 0, whose lower dout bits must be 0.
+    task automatic plan_late_enable(input int bits, input int second_code, input int lead_ns);
+        plan(other_mode(one_hot(bits)), 100);
+        plan(one_hot(bits), 0);
+        plan(one_hot(bits), second_code);
+        segment_end.push_back(plan_sel.size() - 1);
+        late_lead.push_back(lead_ns);
+    endtask
+
     initial begin
         // every mode with one sel bit set, codes from both ends and the middle
         for (int bits = 8; bits >= 3; bits--) begin
@@ -488,25 +498,11 @@ module torbit_tb;
         segment_end.push_back(plan_sel.size() - 1);
 
         // en raised two clk_bit rises before clk_samp, on a clk_bit fall in every mode and 0.1 us
-        // either side of a rise in 5-bit mode. Each group starts with the frame that en cuts short,
-        // in another mode, and its first frame is at code 0, whose lower dout bits must be 0.
-        for (int bits = 3; bits <= 8; bits++) begin
-            plan(other_mode(one_hot(bits)), 100);
-            plan(one_hot(bits), 0);
-            plan(one_hot(bits), (1 << bits) - 2);
-            segment_end.push_back(plan_sel.size() - 1);
-            late_lead.push_back(2_000);
-        end
-        plan(one_hot(8), 200);
-        plan(one_hot(5), 0);
-        plan(one_hot(5), 19);
-        segment_end.push_back(plan_sel.size() - 1);
-        late_lead.push_back(2_400);
-        plan(one_hot(8), 50);
-        plan(one_hot(5), 0);
-        plan(one_hot(5), 31);
-        segment_end.push_back(plan_sel.size() - 1);
-        late_lead.push_back(1_600);
+        // either side of a rise in 5-bit mode
+        for (int bits = 3; bits <= 8; bits++)
+            plan_late_enable(bits, (1 << bits) - 2, 2_000);
+        plan_late_enable(5, 19, 2_400);
+        plan_late_enable(5, 31, 1_600);
 
         // enable between frames
         apply(0);
