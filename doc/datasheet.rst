@@ -132,7 +132,7 @@ and cap high) and ff_hot (ff, 1.9 V, 70 C, res and cap low) unless it names a co
 says whether a figure comes from the extracted array (capacitance-only extraction of the drawn
 array, with the slice drivers and the comparator as schematics), from the schematic array, or
 from the real-number model, whose parameters the model bench measures on the extracted array and
-the comparator at the same corner. All figures come from the CI run of c316ce0, in which every
+the comparator at the same corner. All figures come from the CI run of a9e0afc, in which every
 analog and model figure came out as in the run of 3188bd0.
 
 .. list-table::

@@ -284,7 +284,7 @@ covers it. Status is as of the last CI run named in the README.
      - wrong first code, cut-off branches used
      - masks follow sel while run is low (doc/failures/logic_first_frame_late_enable.rst).
      - logic bench, row logic_first_frame
-     - fixed (CI run of c316ce0)
+     - fixed (CI run of a9e0afc)
 
 Considered and not taken: a held reference node beside the top plate for the comparator, to make
 feedthrough and kick common mode. A held node of about 100 fF droops about 8 mV over a conversion

@@ -25,7 +25,7 @@ rails without a negative supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit c316ce0 at a path with
+The figures below come from one run of `.ci/run` in a clean clone of commit a9e0afc at a path with
 capital letters on 2026-12-25 (8 cores), whose circuits, benches and tests are those of this
 commit; later commits change only documents, plots and `signoff/pending`. Every analog and model
 figure came out as in the run of 3188bd0 before it. The transistor benches enable six or more
@@ -114,37 +114,39 @@ figures.
 
 ### CI time
 
-The run of c316ce0 ended `10 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
+The run of a9e0afc ended `10 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
 OPEN on torbit, open only on slice_power. All four planted faults were caught: the layout fault by
 LVS (cdac), the top TG's well on vref by droop_schematic (18.0 LSB, schematic), the swapped
 comparator sense by logic_bench (74 failures) and the comparator pair of unequal width by model_sndr
 (30.9 to 33.8 dB) in torbit. The swapped sense is a slip in the logic, so the logic bench catches
-it, where dc_codes_typical took a transistor run of about 3.5 CPU-minutes. The run took 2426 s of
-wall time on 8 cores and 181.0 CPU-minutes (the CPU time of every process that the test runner
+it, where dc_codes_typical took a transistor run of about 3.5 CPU-minutes. The run took 2760 s of
+wall time on 8 cores and 206.3 CPU-minutes (the CPU time of every process that the test runner
 waited for, user and system, as the kernel counts it), with nothing else running on the machine.
 That is over the 120 CPU-minute budget. The decks are those of the run of 3188bd0, which took 108.3
 CPU-minutes, but the machine of this run is slower: one offset run alone (`signoff sim` at tt, one
-run at a time) takes 71 s here against 41 s there. torbit runs on four cores and the other two
-configurations on one each, beside the known-answer runs of the offset (two cores) and agree
-benches. Each ngspice deck prints its analysis CPU time, and each command bench its own CPU time and
-that of every program it waited for; `scripts/bench_times.tcl` sums them by bench (the kit's model
-parse, about a second a deck, and the fault and known-answer copies are not in the table):
+run at a time) takes 71 s here against 41 s there. An earlier clean-clone run of c316ce0, whose
+logic bench planned the same frames with three copies of its lines, gave the same figures in 2426 s
+and 181.0 CPU-minutes. torbit runs on four cores and the other two configurations on one each,
+beside the known-answer runs of the offset (two cores) and agree benches. Each ngspice deck prints
+its analysis CPU time, and each command bench its own CPU time and that of every program it waited
+for; `scripts/bench_times.tcl` sums them by bench (the kit's model parse, about a second a deck, and
+the fault and known-answer copies are not in the table):
 
 | configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
-| torbit | offset | 90 | 94.0 | 63 |
-| torbit | agree | 3 | 20.3 | 406 |
-| torbit | model | 93 | 17.1 | 11 |
-| torbit | dc | 3 | 13.2 | 264 |
-| schematic | dc | 3 | 10.3 | 207 |
-| torbit | flow | 1 | 4.0 | 240 |
-| torbit | power | 1 | 1.7 | 103 |
-| torbit | comparator | 3 | 1.5 | 31 |
-| torbit | droop | 1 | 0.7 | 43 |
-| schematic | droop | 1 | 0.7 | 42 |
-| torbit | sampling | 3 | 0.6 | 11 |
-| cdac | droop | 1 | 0.5 | 30 |
-| torbit | driver | 3 | 0.4 | 7 |
+| torbit | offset | 90 | 102.9 | 69 |
+| torbit | agree | 3 | 27.5 | 550 |
+| torbit | model | 93 | 16.8 | 11 |
+| torbit | dc | 3 | 14.9 | 299 |
+| schematic | dc | 3 | 13.7 | 273 |
+| torbit | flow | 1 | 4.5 | 270 |
+| torbit | power | 1 | 2.1 | 124 |
+| torbit | comparator | 3 | 1.8 | 37 |
+| torbit | droop | 1 | 0.9 | 53 |
+| schematic | droop | 1 | 0.9 | 52 |
+| torbit | sampling | 3 | 0.8 | 17 |
+| cdac | droop | 1 | 0.4 | 26 |
+| torbit | driver | 3 | 0.4 | 8 |
 | torbit | cutoff | 3 | 0.1 | 2 |
 | torbit | logic | 1 | 0.0 | 2 |
 
