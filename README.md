@@ -125,12 +125,12 @@ waited for, user and system, as the kernel counts it), with nothing else running
 That is over the 120 CPU-minute budget. The decks are those of the run of 3188bd0, which took 108.3
 CPU-minutes, but the machine of this run is slower: one offset run alone (`signoff sim` at tt, one
 run at a time) takes 71 s here against 41 s there. An earlier clean-clone run of c316ce0, whose
-logic bench planned the same frames with three copies of its lines, gave the same figures in 2426 s
-and 181.0 CPU-minutes. torbit runs on four cores and the other two configurations on one each,
-beside the known-answer runs of the offset (two cores) and agree benches. Each ngspice deck prints
-its analysis CPU time, and each command bench its own CPU time and that of every program it waited
-for; `scripts/bench_times.tcl` sums them by bench (the kit's model parse, about a second a deck, and
-the fault and known-answer copies are not in the table):
+logic bench planned its late-enable groups with three copies of the same lines, gave the same
+figures in 2426 s and 181.0 CPU-minutes. torbit runs on four cores and the other two configurations
+on one each, beside the known-answer runs of the offset (two cores) and agree benches. Each ngspice
+deck prints its analysis CPU time, and each command bench its own CPU time and that of every program
+it waited for; `scripts/bench_times.tcl` sums them by bench (the kit's model parse, about a second a
+deck, and the fault and known-answer copies are not in the table):
 
 | configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
