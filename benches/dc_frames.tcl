@@ -5,6 +5,7 @@
 # Kind: centre frames make max_err_lsb, drop frames (after a fall in resolution) make
 # drop_err_lsb, other frames only exercise the rails.
 # Events: {step T V} moves vin to V volts at k0 + T us; {en_low T} drops en at k0 + T us for good.
+# k0 is the frame's clk_bit rise while clk_samp is high, 0.5 us before the sampling instant.
 
 set frames {
     {3 {code 1}     centre}

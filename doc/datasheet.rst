@@ -101,7 +101,7 @@ Modes and timing
 The array tracks vin while clk_samp is high, and the fall of clk_samp is the sampling instant. The
 next rising edge of clk_bit (k0) starts the MSB trial, each later rising edge reads the comparator
 and starts the next trial, and the comparator is clocked while clk_bit is low. In N-bit mode done
-rises at k0 + N + 1 us, 0.5 + N us after the sampling instant, and lower bits of dout are 0. The ideal
+rises at k0 + N us, 0.5 + N us after the sampling instant, and lower bits of dout are 0. The ideal
 code is min(floor(vin 2^N / vref), 2^N - 1). sel is taken on the clk_bit edges between a frame's
 done and the next rise of clk_samp, so a new mode applies from the next frame. When en rises, the
 first full frame after two clk_bit edges converts normally, in the mode that sel sets on the
@@ -257,11 +257,11 @@ analog and model figure came out as in the run of 3188bd0.
    * - cmp_device_margin (project)
      - >= 0 V
      - 7.2 mV (ff_hot)
-     - comparator
+     - comparator bench alone
    * - drv_device_margin (project)
      - >= 0 V
      - 3.2 mV (ff_hot)
-     - slice drivers, extracted array
+     - driver bench alone, extracted array
    * - driver_interlock (project)
      - >= 0 V
      - 0.40 V
@@ -291,6 +291,11 @@ analog and model figure came out as in the run of 3188bd0.
      - 0.0120 to 0.0759 uW: unmet; pending until the drawn driver's attempt on the one-slice
        drivers (doc/attempts/)
      - extracted array, power bench
+
+The two device-margin rows hold on the comparator bench and the driver bench alone. In the whole
+converter at ff_hot (1.9 V), the switch slices' sampling PFET, the comparator and the drivers
+exceed 1.95 V for a few ns each frame; no CI bench measures this, and the switch slices have no
+margin row.
 
 Power against resolution
 ------------------------

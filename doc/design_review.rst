@@ -108,9 +108,10 @@ covers it. Status is as of the last CI run named in the README.
        leakage then drags its top net towards 0 V, the top TG's off NMOS loses its gate margin
        and drains the top plate in the following frames. No row saw it.
      - codes after a mode drop, hot
-     - in the new mode's first tracking phase the dropped branch is held with its bottom at
-       gnd and its top TG and rst closed (parked), and from k0 on it is cut off at both plates
-       (R16); vss shields in the top bus stack keep its floating nets' coupling off the top.
+     - in the new mode's first tracking phase, up to the clk_bit rise inside it, the dropped
+       branch is held with its bottom at gnd and its top TG and rst closed (parked); from that
+       rise on it is cut off at both plates (R16); vss shields in the top bus stack keep its
+       floating nets' coupling off the top.
      - dc bench: an 8-to-7-bit change after an input above 0.45 V, with its own figure
        dc.drop_err_lsb in the project's row mode_drop_codes
      - fixed: 0 LSB at every corner on the extracted array (CI run of 3188bd0)
@@ -120,8 +121,8 @@ covers it. Status is as of the last CI run named in the README.
      - breaks the rails requirement
      - the sampling TGs open shortly after rst (a weak pull-up in the slice driver, 7.8 to
        13 ns later over the corners), not half a microsecond later.
-     - dc bench: full-scale vin steps both ways at k0 + 0.75 us, inside top_plate_in_rails;
-       driver bench, project row sampling_after_reset
+     - dc bench: full-scale vin steps both ways 0.25 us after the sampling instant, inside
+       top_plate_in_rails; driver bench, project row sampling_after_reset
      - fixed: in the rail margin
 
    * - R11
@@ -182,11 +183,11 @@ covers it. Status is as of the last CI run named in the README.
      - Cut-off branches kept their bottoms on gnd through the gnd switch in every frame, so only
        the top was cut off, and the off vref switch held vref across itself and leaked.
      - a requirement met in spirit only
-     - a dropped branch is parked for one tracking phase (bottom on gnd, top TG and rst closed),
-       then every switch of both plates opens at k0 and stays open while the mode lasts; only
-       newly dropped branches are grounded while tracking. vss shields in the top bus stack
-       between branch 4, branches 5 to 7 and the termination took the floating branches' coupling
-       off the top (doc/failures/cutoff_bus_coupling.rst).
+     - a dropped branch is parked in its first tracking phase (bottom on gnd, top TG and rst
+       closed), then every switch of both plates opens at the clk_bit rise inside that phase and
+       stays open while the mode lasts; only newly dropped branches are grounded while tracking.
+       vss shields in the top bus stack between branch 4, branches 5 to 7 and the termination
+       took the floating branches' coupling off the top (doc/failures/cutoff_bus_coupling.rst).
      - logic bench (every switch output of every cut-off branch in every mode, the parked phase);
        cut-off bench, project row cutoff_charge; offset bench
      - fixed: every cut-off switch output open and still in every mode (logic bench, 429 checks); cut-off branches take at most 0.97 fC a frame (ff_hot; 0.023 at tt, 0.014 at ss_cold); nominal 5-bit offset back from -1.37 to -0.20 mV at tt with the bus shields (decks of this change, before the sampling fix) (CI run of 3188bd0)
@@ -222,9 +223,9 @@ covers it. Status is as of the last CI run named in the README.
      - flags held through the whole compare (keepers, a reset to vss, a cross-coupled hold);
        the SR latch's flag-gated PMOS moved next to its output; driver outputs held, and the
        sampling gate's rail moved off the vref switch's rail in the switch row.
-     - comparator and driver benches, project rows cmp_device_margin and drv_device_margin
+     - comparator and driver benches alone, project rows cmp_device_margin and drv_device_margin
        (least margin of every 1.8 V device to 1.95 V and a forward junction of 0.3 V)
-     - fixed: flags within 13 mV of gnd; least margin 7.2 mV for cmp and 3.2 mV for drv (ff_hot), after a wider latch PMOS held the winner at vdda in reset; driver outputs within 91 mV of the rails at every corner (CI run of 3188bd0)
+     - fixed on the block benches: flags within 13 mV of gnd; least margin 7.2 mV for cmp and 3.2 mV for drv (ff_hot), after a wider latch PMOS held the winner at vdda in reset; driver outputs within 91 mV of the rails at every corner (CI run of 3188bd0). In the whole converter at ff_hot (1.9 V) the comparator, the drivers and the switch slices' sampling PFET exceed 1.95 V for a few ns each frame; no CI bench measures this, and the switch slices have no margin row
    * - R21
      - The logic bench drove one-hot sel only and checked no switch output; with en high from
        power-up no flop is reset, so up and dn of a slice can both be 1.

@@ -3,7 +3,8 @@
 // branch, MSB first, and reads the comparator's decision on the one before. Modes below 5 bits
 // convert on the 5-bit array and try only its upper branches, so the lower ones stay with the
 // termination. The code goes out MSB-aligned on dout with a one-cycle done strobe. A dropped
-// branch is parked for one tracking phase, then has every switch of both plates open from k0 on.
+// branch is parked in its first tracking phase until the clk_bit rise inside it, and from that
+// rise on has every switch of both plates open.
 // Dropping en closes the top-plate reset at once and grounds the bottoms two clk_bit edges later.
 
 // Icarus under d_cosim takes its time step from this unit.
@@ -156,9 +157,9 @@ module sar_ctrl (
     assign top = conn | ({8{clk_samp}} & used) | {8{!en}};
 
     // Only a branch dropped by this frame's mode (connected last frame, not used now) is grounded
-    // while tracking. Its top TG and rst are still closed until k0, so it is parked with its bottom
-    // at gnd and its top at vcm. At k0 conn drops it, and from then on its top, smp, up and dn stay
-    // low for as long as the mode lasts.
+    // while tracking. Its top TG and rst are still closed until the clk_bit rise inside the
+    // tracking phase, so it is parked with its bottom at gnd and its top at vcm. At that rise conn
+    // drops it, and from then on its top, smp, up and dn stay low for as long as the mode lasts.
     always_comb
         if (run)
             dn = clk_samp ? {1'b0, conn & ~used} : dn_reg;

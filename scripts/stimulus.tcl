@@ -122,6 +122,7 @@ namespace eval stimulus {
         return $found
     }
 
+    # a frame's k0: its clk_bit rise while clk_samp is high, 0.5 us before the sampling instant
     proc k0 {index} {
         variable first_k0
         variable frame_period

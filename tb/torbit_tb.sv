@@ -88,8 +88,10 @@ module torbit_tb;
 
     // Reference of the pins' rules. run follows en as the spec states it (low at once, high on the
     // second clk_bit rise after en rises). sel is taken at the clk_bit rise before clk_samp rises.
-    // A branch dropped by the frame's mode is parked until k0, and every branch outside the
-    // frame's array is cut off from k0 until the next clk_samp rise.
+    // Here k0 is the clk_bit rise while clk_samp is high, 0.5 us before the sampling instant (the
+    // datasheet's k0 is the rise 0.5 us after it). A branch dropped by the frame's mode is parked
+    // until k0, and every branch outside the frame's array is cut off from k0 until the next
+    // clk_samp rise.
     bit         ref_run = 1'b0;
     int         release_edges = 0;
     logic [8:3] sel_seen = '0;
@@ -280,7 +282,7 @@ module torbit_tb;
             done_rose = 0.0;
         end
 
-    // done comes at k0 + N + 1 us
+    // done comes at k0 + N + 1 us, 0.5 + N us after the sampling instant
     always @(posedge done)
         #1 check($abs($realtime - 1.0 - k0_time - (frame_bits + 1) * 1000.0) < 0.5,
             $sformatf("%0d-bit frame: done %0.0f ns after k0", frame_bits, $realtime - 1.0 - k0_time));

@@ -72,8 +72,8 @@ Project rows:
 | cutoff_charge | <= 2 fC a frame | 0.97 fC (ff_hot); 0.023 tt, 0.014 ss_cold | schematic slices of branches 5 to 7, cut-off bench | met |
 | agree_transitions | equal codes | 0 LSB at every corner, 10 inputs | model against extracted array | met |
 | sampling_error | <= 0.1 LSB | 0.0036 LSB (ff_hot) | extracted array, sampling bench | met |
-| cmp_device_margin | >= 0 V | 7.2 mV (ff_hot); 65.2 tt, 85.6 ss_cold | comparator bench | met |
-| drv_device_margin | >= 0 V | 3.2 mV (ff_hot); 100.5 tt, 201.1 ss_cold | driver bench, extracted array | met |
+| cmp_device_margin | >= 0 V | 7.2 mV (ff_hot); 65.2 tt, 85.6 ss_cold | comparator bench alone | met |
+| drv_device_margin | >= 0 V | 3.2 mV (ff_hot); 100.5 tt, 201.1 ss_cold | driver bench alone, extracted array | met |
 | driver_interlock | >= 0 V | 0.40 V at every corner | driver bench, extracted array | met |
 | comparator_kick | <= 1.1 fC | 0.78 fC (ff_hot) | comparator bench on the schematic 5-bit array | met |
 | comparator_decision | <= 100 ns for 0.4 mV | 90.7 ns (ss_cold) | comparator bench | met |
@@ -81,6 +81,11 @@ Project rows:
 | driver_break_before_make | >= 0 ns | 0.21 ns (tt); 0.13 ns with 0.5 ns input edges (tt, printed) | driver bench, extracted array | met |
 | sampling_after_reset | >= 0 ns | 6.1 ns (ff_hot) | driver bench, extracted array | met |
 | slice_power | <= 0.012 uW a slice at tt | 0.0120 to 0.0759 uW (9 of 9 over) | extracted array, power bench | unmet, pending without out_of_reach until the drawn driver's attempt |
+
+The two device-margin rows hold on the comparator bench and the driver bench alone. In the whole
+converter at ff_hot (1.9 V), the switch slices' sampling PFET, the comparator and the drivers
+exceed 1.95 V for a few ns each frame; no CI bench measures this, and the switch slices have no
+margin row.
 
 The known-answer cases passed: 20 mV in series with vin moved every offset of both tt samples by
 19.9 to 20.3 mV (20 +- 0.5), the copy with the comparator clock held low failed, and a model
@@ -208,11 +213,11 @@ Each mode samples on its array and tries its branches MSB first, one a clk_bit c
 the array stays the 5-bit one and only its upper branches are tried: the lower branches sample vin
 with the termination and go to gnd with it. The code is then that of an N-bit array, and a fixed
 charge on the top plate (comparator kick, reset feedthrough) lands on 32 units rather than 8.
-A branch that a mode drops is parked for one tracking phase, with its bottom on gnd and its top TG
-and the reset switch closed. From k0 on, every switch of both its plates is open for as long as the
-mode lasts, and its gates do not toggle. Its top bus is kept apart from those of the branches in use
-by vss shields, because the floating branch otherwise carries the trials onto the top
-(doc/failures/cutoff_bus_coupling.rst).
+A branch that a mode drops is parked in that mode's first tracking phase, up to the clk_bit rise
+inside it, with its bottom on gnd and its top TG and the reset switch closed. From that rise on,
+every switch of both its plates is open for as long as the mode lasts, and its gates do not toggle.
+Its top bus is kept apart from those of the branches in use by vss shields, because the floating
+branch otherwise carries the trials onto the top (doc/failures/cutoff_bus_coupling.rst).
 
 | sel (highest set bit) | bits N | array (units) | branches tried | code on |
 |---|---|---|---|---|
