@@ -132,8 +132,8 @@ and cap high) and ff_hot (ff, 1.9 V, 70 C, res and cap low) unless it names a co
 says whether a figure comes from the extracted array (capacitance-only extraction of the drawn
 array, with the slice drivers and the comparator as schematics), from the schematic array, or
 from the real-number model, whose parameters the model bench measures on the extracted array and
-the comparator at the same corner. All figures come from the CI run of a9e0afc, in which every
-analog and model figure came out as in the run of 3188bd0.
+the comparator at the same corner. All figures come from the CI run of 8bc4501, in which every
+figure came out as in the run of a9e0afc, and every analog and model figure as in that of 3188bd0.
 
 .. list-table::
    :header-rows: 1
@@ -288,8 +288,8 @@ analog and model figure came out as in the run of 3188bd0.
      - slice drivers, extracted array
    * - slice_power (project)
      - <= 0.012 uW a slice at tt
-     - 0.0120 to 0.0759 uW: unmet; pending until the drawn driver's attempt on the one-slice
-       drivers (doc/attempts/)
+     - 0.01196 to 0.0759 uW, 8 of 9 slices over: unmet; pending until the drawn driver's
+       attempt on the one-slice drivers (doc/attempts/)
      - extracted array, power bench
 
 The two device-margin rows hold on the comparator bench and the driver bench alone. In the whole

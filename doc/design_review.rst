@@ -176,7 +176,7 @@ covers it. Status is as of the last CI run named in the README.
        comparator's.
      - power bench at tt with its shares; driver bench
      - 28.3 % at 3 bits (CI run of 3188bd0), so the ratio this budget aimed at is met; the slice driver
-       itself draws 0.0120 to 0.0759 uW a slice against 0.012, and branches 6 and 7 are out of
+       itself draws 0.01196 to 0.0759 uW a slice against 0.012, and branches 6 and 7 are out of
        reach by analysis, because their switch gates alone need about 0.022 and 0.044 uW
        (slice_power pending, see R24, doc/failures/energy_over_budget.rst)
    * - R16

@@ -25,11 +25,12 @@ rails without a negative supply.
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit a9e0afc at a path with
+The figures below come from one run of `.ci/run` in a clean clone of commit 8bc4501 at a path with
 capital letters on 2026-12-25 (8 cores), whose circuits, benches and tests are those of this
-commit; later commits change only documents, plots and `signoff/pending`. Every analog and model
-figure came out as in the run of 3188bd0 before it. The transistor benches enable six or more
-clk_bit rises ahead of clk_samp, where the logic's change alters no switch control. The datasheet
+commit; later commits change only documents, plots and `signoff/pending`. Every figure came out as
+in the run of a9e0afc before it, and every analog and model figure as in the run of 3188bd0. The
+transistor benches enable six or more clk_bit rises ahead of clk_samp, where the late-enable fix of
+sar_ctrl alters no switch control. The datasheet
 (`doc/datasheet.rst`) gives the same table with its plots. Every torbit row simulates the
 extracted array (capacitance-only extraction of `layout/cdac.tcl`) with the slice drivers and
 the comparator as schematics; `signoff/schematic.toml` holds the dc row on the schematic array
@@ -80,7 +81,7 @@ Project rows:
 | comparator_regeneration | <= 20 ns | 1.56 ns (ss_cold) | comparator bench | met |
 | driver_break_before_make | >= 0 ns | 0.21 ns (tt); 0.13 ns with 0.5 ns input edges (tt, printed) | driver bench, extracted array | met |
 | sampling_after_reset | >= 0 ns | 6.1 ns (ff_hot) | driver bench, extracted array | met |
-| slice_power | <= 0.012 uW a slice at tt | 0.0120 to 0.0759 uW (9 of 9 over) | extracted array, power bench | unmet, pending without out_of_reach until the drawn driver's attempt |
+| slice_power | <= 0.012 uW a slice at tt | 0.01196 to 0.0759 uW (8 of 9 over; the termination's 0.01196 is within) | extracted array, power bench | unmet, pending without out_of_reach until the drawn driver's attempt |
 
 The two device-margin rows hold on the comparator bench and the driver bench alone. In the whole
 converter at ff_hot (1.9 V), the switch slices' sampling PFET, the comparator and the drivers
@@ -106,7 +107,7 @@ mismatch off, extracted array, one search each with a 0.39 mV last step; the 3-b
 Over the 30 samples of the CI run the 5-bit offset had a mean of 1.33 mV at tt, 1.37 at ss_cold
 and 1.15 at ff_hot (sigma 2.59, 2.44 and 2.85 mV), and the 8-bit offset -0.13, 0.04 and -0.23 mV
 (sigma 1.97, 1.92 and 2.14). The power bench prints each share: at 8 bits vdda draws 0.452 uW,
-vref 0.414 and vcm 0.030; the nine slice drivers draw 0.257 uW in all (0.0120 to 0.0759 uW each,
+vref 0.414 and vcm 0.030; the nine slice drivers draw 0.257 uW in all (0.01196 to 0.0759 uW each,
 branch 7 the largest) and the comparator 0.133 uW. At 3 bits the six slices in use draw 0.0119
 to 0.0191 uW each, the cut-off ones nothing measurable, and the comparator 0.048 uW. Against the
 circuits of 53f4ef4 the analog power rose from 0.815 to 0.896 uW: the comparator's held flags
@@ -119,40 +120,40 @@ figures.
 
 ### CI time
 
-The run of a9e0afc ended `10 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
+The run of 8bc4501 ended `10 passed, 0 failed`, with SIGNOFF PASS on cdac and schematic and SIGNOFF
 OPEN on torbit, open only on slice_power. All four planted faults were caught: the layout fault by
 LVS (cdac), the top TG's well on vref by droop_schematic (18.0 LSB, schematic), the swapped
 comparator sense by logic_bench (74 failures) and the comparator pair of unequal width by model_sndr
 (30.9 to 33.8 dB) in torbit. The swapped sense is a slip in the logic, so the logic bench catches
-it, where dc_codes_typical took a transistor run of about 3.5 CPU-minutes. The run took 2760 s of
-wall time on 8 cores and 206.3 CPU-minutes (the CPU time of every process that the test runner
+it, where dc_codes_typical took a transistor run of about 3.5 CPU-minutes. The run took 2130 s of
+wall time on 8 cores and 163.4 CPU-minutes (the CPU time of every process that the test runner
 waited for, user and system, as the kernel counts it), with nothing else running on the machine.
 That is over the 120 CPU-minute budget. The decks are those of the run of 3188bd0, which took 108.3
-CPU-minutes, but the machine of this run is slower: one offset run alone (`signoff sim` at tt, one
-run at a time) takes 71 s here against 41 s there. An earlier clean-clone run of c316ce0, whose
-logic bench planned its late-enable groups with three copies of the same lines, gave the same
-figures in 2426 s and 181.0 CPU-minutes. torbit runs on four cores and the other two configurations
-on one each, beside the known-answer runs of the offset (two cores) and agree benches. Each ngspice
-deck prints its analysis CPU time, and each command bench its own CPU time and that of every program
-it waited for; `scripts/bench_times.tcl` sums them by bench (the kit's model parse, about a second a
-deck, and the fault and known-answer copies are not in the table):
+CPU-minutes. An offset run took 57 s in this CI run, and 40 s alone on the same machine after it
+(two runs one at a time, `signoff sim` at tt on one core), as against 41 s on the machine of
+3188bd0. The CI run of a9e0afc, with the same decks, took 2760 s and 206.3 CPU-minutes. torbit
+runs on four cores and the other two configurations on one each, beside the known-answer runs of
+the offset (two cores) and agree benches. Each ngspice deck prints its analysis CPU time, and each
+command bench its own CPU time and that of every program it waited for; `scripts/bench_times.tcl`
+sums them by bench (148.2 CPU-minutes in this run; the kit's model parse, about a second a deck,
+and the fault and known-answer copies are not in the table):
 
 | configuration | bench | runs | CPU minutes | seconds a run |
 |---|---|---|---|---|
-| torbit | offset | 90 | 102.9 | 69 |
-| torbit | agree | 3 | 27.5 | 550 |
-| torbit | model | 93 | 16.8 | 11 |
-| torbit | dc | 3 | 14.9 | 299 |
-| schematic | dc | 3 | 13.7 | 273 |
-| torbit | flow | 1 | 4.5 | 270 |
-| torbit | power | 1 | 2.1 | 124 |
-| torbit | comparator | 3 | 1.8 | 37 |
-| torbit | droop | 1 | 0.9 | 53 |
-| schematic | droop | 1 | 0.9 | 52 |
-| torbit | sampling | 3 | 0.8 | 17 |
-| cdac | droop | 1 | 0.4 | 26 |
-| torbit | driver | 3 | 0.4 | 8 |
-| torbit | cutoff | 3 | 0.1 | 2 |
+| torbit | offset | 90 | 85.1 | 57 |
+| torbit | model | 93 | 15.6 | 10 |
+| torbit | agree | 3 | 15.2 | 304 |
+| schematic | dc | 3 | 11.7 | 234 |
+| torbit | dc | 3 | 11.5 | 229 |
+| torbit | flow | 1 | 3.4 | 202 |
+| torbit | power | 1 | 1.8 | 109 |
+| torbit | comparator | 3 | 1.2 | 24 |
+| torbit | droop | 1 | 0.8 | 46 |
+| schematic | droop | 1 | 0.7 | 42 |
+| cdac | droop | 1 | 0.4 | 25 |
+| torbit | sampling | 3 | 0.4 | 8 |
+| torbit | driver | 3 | 0.3 | 7 |
+| torbit | cutoff | 3 | 0.1 | 1 |
 | torbit | logic | 1 | 0.0 | 2 |
 
 CPU time rises with the machine's load as well as its speed. On the machine of the run of 3188bd0
