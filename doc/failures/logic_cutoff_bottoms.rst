@@ -13,8 +13,9 @@ grounded the dropped bottoms to keep the switching nets' coupling off the top.
 Fix: while tracking, only a branch dropped by this frame's mode (``conn & ~used``) is grounded,
 with its top TG and rst still closed, so it is parked with its bottom at gnd and its top at vcm.
 At the clk_bit rise inside the tracking phase ``conn`` moves to the new array, and from then on
-top, smp, up and dn of a cut-off branch stay low for the whole mode. Any coupling from its floating top net into ``top`` must be taken by
-a vss shield in the layout, never by a closed switch.
+top, smp, up and dn of a cut-off branch stay low for the whole mode. Any coupling from its
+floating top net into ``top`` must be taken by a vss shield in the layout, never by a closed
+switch.
 
 The logic bench now follows sel, clk_samp and en with its own reference and checks every switch
 output of every cut-off branch every 50 ns, for its level and for any event, and checks the parked

@@ -28,8 +28,8 @@ after and before a clk_bit rise in 5-bit mode, and checks the first two frames a
 reference (row logic_first_frame). On the old sar_ctrl it reported 42 failures of 597 checks, all
 in those frames, and none with the fix. A random run of both versions side by side in Icarus
 (3000 steps at random times, each moving sel and one in three also en, outputs compared every
-50 ns) gave equal outputs
-everywhere outside the first two frames after an enable with two or fewer rises of lead, so the
-transistor benches, which enable six or more rises ahead, see the same switch controls as before.
+50 ns) gave equal outputs everywhere outside the first two frames after an enable with two or
+fewer rises of lead, so the transistor benches, which enable six or more rises ahead, see the same
+switch controls as before.
 With a lead of one rise, where no frame is converted, the unused branches are now parked in that
 first clk_samp pulse instead of tracking vin.
